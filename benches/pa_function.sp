@@ -1,0 +1,40 @@
+pa_function: eight codes in all sectors through the decoder at 27.12 MHz, worst vector error
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/octant_latch.spice
+.include ../build/xschem/octant_mux8.spice
+.include ../build/xschem/octant_drv_w1.spice
+.include ../build/xschem/octant_drv_w2.spice
+.include ../build/xschem/octant_drv_w4.spice
+.include ../build/xschem/octant_drv_w8.spice
+.include ../build/xschem/octant_drv_w16.spice
+.include ../build/xschem/octant_slice.spice
+.include ../build/xschem/octant_enable.spice
+.include ../spice/octant_divider.spice
+.include ../spice/octant_cell.spice
+.include ../spice/octant_array.spice
+.include ../spice/octant_top.spice
+.include network.inc
+.include dut.inc
+.include stimulus.inc
+.include ../build/decoder_cosim.inc
+.param vdd=1.8 vdd_pa=1.8 t_en=3.5n tsym={1/27.12e6} t_clk=2n
+
+Vsupply_d s_vdd 0 {vdd}
+Rsupply_d s_vdd vdd_core 0.2
+Vsupply_pa s_vpa 0 {vdd_pa}
+Rsupply_pa s_vpa vpa_core 0.2
+
+* symbol clock, first rising edge at t_clk, and reset released before it
+Vclk clk 0 pulse(0 {vdd} {t_clk-30p} 60p 60p {tsym/2-60p} {tsym})
+Vrst rst_n 0 pwl(0 0 0.5n 0 0.56n {vdd})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save out
+tran 20p 297n
+let vout = v(out)
+wrdata wave.txt vout
+.endc
+.end

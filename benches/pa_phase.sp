@@ -1,0 +1,36 @@
+pa_phase: full code on each of the eight lines in turn, phase of the output
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/octant_latch.spice
+.include ../build/xschem/octant_mux8.spice
+.include ../build/xschem/octant_drv_w1.spice
+.include ../build/xschem/octant_drv_w2.spice
+.include ../build/xschem/octant_drv_w4.spice
+.include ../build/xschem/octant_drv_w8.spice
+.include ../build/xschem/octant_drv_w16.spice
+.include ../build/xschem/octant_slice.spice
+.include ../build/xschem/octant_enable.spice
+.include ../spice/octant_divider.spice
+.include ../spice/octant_cell.spice
+.include ../spice/octant_array.spice
+.include ../spice/octant_top.spice
+.include network.inc
+.include dut.inc
+.include stimulus.inc
+.include ../build/benches/select_phase.inc
+.param vdd=1.8 vdd_pa=1.8 t_en=1n
+
+Vsupply_d s_vdd 0 {vdd}
+Rsupply_d s_vdd vdd_core 0.2
+Vsupply_pa s_vpa 0 {vdd_pa}
+Rsupply_pa s_vpa vpa_core 0.2
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save out
+tran 20p 132.8n
+let vout = v(out)
+wrdata wave.txt vout
+.endc
+.end

@@ -1,0 +1,37 @@
+pa_sleep: EN low with the LO running and every transmission gate selected, current from both supplies
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/octant_latch.spice
+.include ../build/xschem/octant_mux8.spice
+.include ../build/xschem/octant_drv_w1.spice
+.include ../build/xschem/octant_drv_w2.spice
+.include ../build/xschem/octant_drv_w4.spice
+.include ../build/xschem/octant_drv_w8.spice
+.include ../build/xschem/octant_drv_w16.spice
+.include ../build/xschem/octant_slice.spice
+.include ../build/xschem/octant_enable.spice
+.include ../spice/octant_divider.spice
+.include ../spice/octant_cell.spice
+.include ../spice/octant_array.spice
+.include ../spice/octant_top.spice
+.include network.inc
+.include dut.inc
+.include stimulus.inc
+.include ../build/benches/select_all.inc
+.param vdd=1.8 vdd_pa=1.8 t_en=1
+
+Vsupply_d s_vdd 0 {vdd}
+Rsupply_d s_vdd vdd_core 0.2
+Vsupply_pa s_vpa 0 {vdd_pa}
+Rsupply_pa s_vpa vpa_core 0.2
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vsupply_d) i(vsupply_pa)
+tran 20p 29.22n
+let idd = -i(vsupply_d)
+let ipa = -i(vsupply_pa)
+wrdata wave.txt idd ipa
+.endc
+.end

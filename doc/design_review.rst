@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+Each finding below names a failing case, its severity, the fix taken into the plan (or why there is
+none), and the test or run that covers it. Where the covering part is not built yet, the entry says
+so and the part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Ripple sideband at ss_cold. Gates change delay by 1.4 to 1.9 per volt there, so a 750 ps LO
+       path gives 1.05 to 1.43 ps/mV and -28 to -31 dBc against -32 dBc.
+     - serious
+     - LO path on nfet_01v8_lvt and pfet_01v8, six gate delays (latch, tap, transmission gate,
+       NAND2, two inverters), budget 0.6 ps/mV. Fallbacks are fewer stages, an RC-filtered divider
+       supply and a supply-compensated stage.
+     - lo_path bench at ss_cold (rows lo_path_sensitivity and lo_path_latch), row
+       ripple_sideband_dbc at every corner
+   * - A ring of four latches has 288 ps per latch, under two gate delays at ss_cold, and stops
+       dividing by two.
+     - serious
+     - I pair and Q pair of master-slave latches with a 576 ps window each. The Q pair is released
+       by a flip-flop on LO_Q that samples the I pair.
+     - lo_path latch delay at ss_cold; pa_wake with EN at four offsets, failing on a wrong order
+   * - With every switch gate on VDD_D, the switch PMOS conducts in sleep when VDD_PA is above
+       VDD_D (200 uA at ff_split).
+     - serious
+     - Split-gate switch. The PMOS gate comes from a buffer on VDD_PA that rests at VDD_PA in sleep.
+     - pa_sleep at ff_split (row sleep_split_ua) beside the locked row at ff_hot
+   * - In sleep and at power-up the transmission gates follow the decoder's registers, and random
+       states tie high and low phase lines together.
+     - serious
+     - Phase lines all low in sleep (the header is open), a tap inverter in front of every gate,
+       decoder reset to SEL 0 and SEL_N 1, SEL one-hot or zero in every state, no select on an off
+       cell.
+     - pa_sleep with every transmission gate selected; decoder bench over every code, reset
+       included (tools/decoder_bench.py)
+   * - A selected gate hangs its multiplexer node on its line, so line delay moves with code by
+       about 10 degrees.
+     - serious
+     - One minimum tap inverter per line in every cell, and one more in the divider, so each line
+       carries 24 taps whatever the code. Gate k takes the tap of line k+4.
+     - row function at every corner; the model's code-dependent phase error (model not built yet)
+   * - Measurements that pass on nothing: a parked divider reads a wake of 0 ns, missing ripple or
+       carrier reads -150 dBc.
+     - serious
+     - The wake measurement fails unless the final carrier is above 9 dBm and 20 dB above the
+       level before EN. The sideband measurement fails unless the core's VDD_D ripple is 20 mV
+       within 5 % and the carrier is above 9 dBm.
+     - tests/test_post.py, dead and missing inputs of both
+   * - The decoder never runs with the array. A reversed SEL bus passes the decoder bench and a
+       bench fed from the Python mapping alike.
+     - serious
+     - pa_function drives codes through the decoder RTL in d_cosim at 27.12 MHz. The mapping gives
+       only the expected vectors.
+     - rows function_tt and function
+   * - VDD_D power left out driver drain loads, gate wiring and the phase path. Output power left
+       out the shunt capacitor's loss.
+     - moderate
+     - Budgets rewritten at 8.5 mW and 10.6 dBm, with the PMOS gate drive moved to VDD_PA.
+     - pa_full vdd_d_mw at tt, pout_dbm at every corner
+   * - Simulation cost was counted on 800 transistors.
+     - moderate
+     - Windows of 10 ns settling and whole carrier periods. A cell's N slices are one instance
+       with a units parameter, so the array has about 1,400 transistors.
+     - CPU time of each bench and CI wall time, recorded in the README
+   * - The decoder was left out of sleep and wake. Its registers leak, a running clock costs
+       39 uA, and loading a symbol after EN costs 37 ns of wake.
+     - moderate
+     - clk_en gates the decoder clock through a latch and AND, the first symbol is loaded before
+       EN, EN stays out of the decoder's registers.
+     - pa_sleep with the decoder's routed netlist as kit cells, once the flow exists (pending)
+   * - SEL and SEL_N of different flip-flops skew at a symbol change, so an old and a new gate
+       conduct together.
+     - moderate
+     - The tap inverters confine the overlap to one cell's multiplexer node.
+     - a symbol-change run through the decoder at ss_cold and ff_hot with its effect on EVM
+       (pending with the model)
+   * - EN released the I pair without synchronisation. A release just before LO_I closes the master
+       can leave it near mid-rail while the Q release samples it, so lines 1, 3, 5 and 7 come out
+       180 degrees off until the next sleep.
+     - serious
+     - EN passes four flip-flops on LO_I falling before it releases the I pair, so the release
+       reaches the master while it is opaque. The Q release is set on LO_Q falling only when the
+       I master is low, 864 ps after its last edge, and the release timing itself is retimed
+       once more on LO_I rising, so no sampled signal moves near the sampling edge.
+     - pa_wake at every corner with EN at four offsets
+   * - Phase codes rotated the output backwards, since line k lags line 0 while the code counts
+       lead. Every 64-QAM symbol came out conjugated, and both the decoder bench and pa_function
+       followed the same convention.
+     - serious
+     - The phase code is a lead. Count a goes on line (8 - k) mod 8 and count b on line
+       (7 - k) mod 8, and pa_function compares with A exp(+j theta), not with the units that the
+       mapping placed.
+     - tests/test_mapping.py (all codes against A exp(+j theta)); row function
+   * - A dead binary group passes every row. Its largest share is 15 units, 5.9 % of full scale,
+       under the 8 % limit.
+     - serious
+     - pa_function carries amplitude 30 at 22.5 degrees into a sector, where a = b = 15 uses only
+       the two groups, and fails if that vector's own error exceeds 10 %.
+     - pa_function at every corner; tests/test_post.py

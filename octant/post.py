@@ -1,0 +1,358 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from octant import measure
+from octant.measure import MeasureError
+
+FC = 433.92e6               # carrier, Hz
+FR = FC / 20                # supply ripple, Hz
+SYMBOL = 16 / FC            # symbol clock period, s
+LOAD = 50.0                 # ohm
+
+MIN_CARRIER_DBM = 9.0
+NO_CARRIER_DBM = -20.0
+RIPPLE_V = 20e-3
+RIPPLE_TOLERANCE = 0.05
+PHASE_LINE_V = 0.5          # least fundamental of a rail-to-rail phase line
+ORDER_TOLERANCE_DEG = 20.0
+WAKE_ORDER_WINDOW = 10e-9
+WAKE_FINAL_PERIODS = 3
+WAKE_RISE_DB = 20.0
+BINARY_ONLY_CODE = (0, 30, 20)  # full, amplitude, phase
+BINARY_ONLY_LIMIT = 0.10
+LO_PATH_STEP = 20e-3        # VDD_D offset of each lo_path run, V
+
+
+class BenchFailure(Exception):
+    pass
+
+
+def load(name, columns):
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    return measure.read_wave(folder / name, columns)
+
+
+def carrier_dbm(phasor):
+    return measure.dbm(measure.phasor_power(phasor, LOAD))
+
+
+def window_end(start, periods):
+    return start + measure.whole_periods(periods) / FC
+
+
+# OUTPUT STAGE
+
+def pa_full(args):
+    wave = load("wave.txt", ["vout", "ppa", "pdd"])
+    t = wave["time"]
+    stop = window_end(args.start, args.periods)
+
+    pout = measure.phasor_power(measure.tone(t, wave["vout"], FC, args.start, args.periods), LOAD)
+    if measure.dbm(pout) < NO_CARRIER_DBM:
+        raise BenchFailure(f"no carrier, {measure.dbm(pout):.1f} dBm at the load")
+    ppa = measure.mean(t, wave["ppa"], args.start, stop)
+    pdd = measure.mean(t, wave["pdd"], args.start, stop)
+
+    return {
+        "pout_dbm": measure.dbm(pout),
+        "de_pct": 100 * measure.drain_efficiency(pout, ppa),
+        "vdd_d_mw": 1e3 * pdd,
+        "pa_mw": 1e3 * ppa,
+    }
+
+
+def pa_phase(args):
+    wave = load("wave.txt", ["vout"])
+    phasors = []
+    for line in range(8):
+        start = args.start + line * args.step
+        phasor = measure.tone(wave["time"], wave["vout"], FC, start, args.periods)
+        if carrier_dbm(phasor) < MIN_CARRIER_DBM:
+            raise BenchFailure(f"dead output on line {line}, {carrier_dbm(phasor):.1f} dBm "
+                               f"in the window from {start:.6g} s")
+        phasors.append(phasor)
+
+    worst, errors = measure.phase_error(phasors)
+    figures = {"phase_error_deg": worst}
+    for line, error in enumerate(errors):
+        figures[f"phase_{line}_deg"] = 45 * line + error
+    return figures
+
+
+def pa_ripple(args):
+    wave = load("wave.txt", ["vout", "vdd"])
+    t = wave["time"]
+
+    ripple = abs(measure.tone(t, wave["vdd"], FR, args.start, args.ripple_periods))
+    if abs(ripple - RIPPLE_V) > RIPPLE_TOLERANCE * RIPPLE_V:
+        raise BenchFailure(f"ripple on vdd is {1e3 * ripple:.2f} mV at {FR / 1e6:.3f} MHz, "
+                           f"the bench needs {1e3 * RIPPLE_V:.0f} mV within {100 * RIPPLE_TOLERANCE:.0f} %")
+    bands = measure.sidebands(t, wave["vout"], FC, FR, args.start, args.ripple_periods)
+    if carrier_dbm(bands.carrier) < MIN_CARRIER_DBM:
+        raise BenchFailure(f"carrier is {carrier_dbm(bands.carrier):.1f} dBm, below {MIN_CARRIER_DBM:.0f} dBm")
+
+    return {
+        "sideband_dbc": bands.worst_dbc,
+        "carrier_dbm": carrier_dbm(bands.carrier),
+        "ripple_mv": 1e3 * ripple,
+    }
+
+
+# SLEEP AND WAKE
+
+def wake_run(name, t_en, stop):
+    wave = load(name, ["vout", "ph0", "ph1", "ph2", "ph3"])
+    t, vout = wave["time"], wave["vout"]
+
+    # phase order
+    periods = math.floor(WAKE_ORDER_WINDOW * FC)
+    lines = [measure.tone(t, wave[f"ph{line}"], FC, stop - periods / FC, periods) for line in range(4)]
+    for line, phasor in enumerate(lines):
+        if abs(phasor) < PHASE_LINE_V:
+            raise BenchFailure(f"{name}: phase line {line} is not switching at the carrier "
+                               f"({abs(phasor):.3f} V fundamental)")
+    worst, errors = measure.phase_error(lines)
+    if worst > ORDER_TOLERANCE_DEG:
+        listed = ", ".join(f"{error:+.1f}" for error in errors)
+        raise BenchFailure(f"{name}: wrong phase order, line errors {listed} deg")
+
+    # carrier before and after EN
+    final = measure.final_value(t, vout, FC, stop, WAKE_FINAL_PERIODS)
+    if carrier_dbm(final) < MIN_CARRIER_DBM:
+        raise BenchFailure(f"{name}: no wake-up, final carrier {carrier_dbm(final):.1f} dBm")
+    before = math.floor((t_en - t[0]) * FC + 1e-9)
+    if before < 1:
+        raise BenchFailure(f"{name}: no whole carrier period before EN at {t_en:.6g} s")
+    asleep = abs(measure.tone(t, vout, FC, t_en - before / FC, before))
+    rise_db = 20 * math.log10(final / asleep) if asleep > 0 else math.inf
+    if rise_db < WAKE_RISE_DB:
+        raise BenchFailure(f"{name}: no wake-up, carrier rises only {rise_db:.1f} dB after EN")
+
+    # settling
+    centres, amplitudes = measure.envelope(t, vout, FC, t_en - before / FC, stop)
+    return measure.settle_time(centres, amplitudes, final, t_en)
+
+
+def pa_wake(args):
+    if len(args.en) != 4:
+        raise BenchFailure(f"--en needs four EN times, got {len(args.en)}")
+    wake = [wake_run(f"wake{run}.txt", t_en, args.stop) for run, t_en in enumerate(args.en)]
+
+    figures = {"wake_ns": 1e9 * max(wake)}
+    for run, time in enumerate(wake):
+        figures[f"wake_ns_{run}"] = 1e9 * time
+    return figures
+
+
+def pa_sleep(args):
+    wave = load("wave.txt", ["idd", "ipa"])
+    t = wave["time"]
+    idd = measure.mean(t, wave["idd"], args.start, t[-1])
+    ipa = measure.mean(t, wave["ipa"], args.start, t[-1])
+    return {"sleep_ua": 1e6 * (idd + ipa), "sleep_dd_ua": 1e6 * idd, "sleep_pa_ua": 1e6 * ipa}
+
+
+# MAIN FUNCTION
+
+def read_codes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchFailure(f"{path}: no such code file")
+    codes = []
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        fields = text.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise BenchFailure(f"{path}:{number}: expected 'full amp phase', got {text.strip()!r}")
+        try:
+            codes.append(tuple(int(field) for field in fields))
+        except ValueError:
+            raise BenchFailure(f"{path}:{number}: non-numeric code {text.strip()!r}") from None
+    if not codes:
+        raise BenchFailure(f"{path}: no codes")
+    return codes
+
+
+def pa_function(args):
+    try:
+        from octant.mapping import commanded_vector
+    except ImportError as error:
+        raise BenchFailure(f"cannot load the code mapping ({error})") from None
+
+    codes = read_codes(args.codes)
+    try:
+        expected = np.array([complex(commanded_vector(*code)) for code in codes])
+    except (TypeError, ValueError) as error:
+        raise BenchFailure(f"{args.codes}: {error}") from None
+    wave = load("wave.txt", ["vout"])
+
+    # one window of whole carrier periods per symbol
+    measured = []
+    for symbol in range(len(codes)):
+        edge = args.first + symbol * args.symbol
+        start = edge + args.settle
+        if symbol == 0 and args.first_start is not None:
+            start = args.first_start
+        periods = math.floor((edge + args.symbol - start) * FC + 1e-9)
+        if periods < 1:
+            raise BenchFailure(f"symbol {symbol} has no whole carrier period after settling")
+        measured.append(measure.tone(wave["time"], wave["vout"], FC, start, periods))
+
+    result = measure.vector_error(measured, expected, np.max(np.abs(expected)))
+
+    # Code 30 at phase 20 is carried by the binary groups alone, so its own error is
+    # checked against its own amplitude where the full-scale figure would hide it.
+    binary = [index for index, code in enumerate(codes) if code == BINARY_ONLY_CODE]
+    if not binary:
+        raise BenchFailure(f"{args.codes}: no code with amplitude 30 at phase 20, "
+                           f"the binary groups go unchecked")
+    for index in binary:
+        target = result.gain * expected[index]
+        own = abs(measured[index] - target) / abs(target)
+        if own > BINARY_ONLY_LIMIT:
+            raise BenchFailure(f"dead binary group: symbol {index} (amplitude 30, phase 20) is off by "
+                               f"{100 * own:.0f} % of its own amplitude, limit {100 * BINARY_ONLY_LIMIT:.0f} %")
+
+    figures = {"vector_error_pct": result.worst_pct}
+    for index, error in enumerate(result.errors_pct):
+        figures[f"vector_error_pct_{index}"] = error
+    return figures
+
+
+# TECHNIQUE
+
+def pa_backoff(args):
+    wave = load("wave.txt", ["vout", "ppa"])
+    t = wave["time"]
+
+    efficiency = []
+    for window, start in enumerate((args.start0, args.start1)):
+        pout = measure.phasor_power(measure.tone(t, wave["vout"], FC, start, args.periods), LOAD)
+        if measure.dbm(pout) < NO_CARRIER_DBM:
+            raise BenchFailure(f"no carrier in window {window}, {measure.dbm(pout):.1f} dBm")
+        ppa = measure.mean(t, wave["ppa"], start, window_end(start, args.periods))
+        efficiency.append(measure.drain_efficiency(pout, ppa))
+
+    return {
+        "de_ratio": efficiency[1] / efficiency[0],
+        "de0_pct": 100 * efficiency[0],
+        "de1_pct": 100 * efficiency[1],
+    }
+
+
+# LO PATH
+
+def lo_run(name, supply, start):
+    wave = load(name, ["lo", "gn", "dm", "qm"])
+    t = wave["time"]
+    level = supply / 2
+
+    path = measure.crossing_delays(t, wave["lo"], wave["gn"], level, level, "rise", "both", after=start)
+    if len(path) == 0:
+        raise BenchFailure(f"{name}: no gn crossing follows an LO rising edge after {start:.6g} s")
+
+    clock = measure.crossings(t, wave["lo"], level)
+    clock = clock[clock >= start]
+    for column in ("dm", "qm"):
+        if np.count_nonzero(measure.crossings(t, wave[column], level) >= start) < 2:
+            raise BenchFailure(f"{name}: divider latch {column} does not toggle after {start:.6g} s")
+    latch = measure.delays_from_last(clock, measure.crossings(t, wave["qm"], level))
+    if len(latch) == 0:
+        raise BenchFailure(f"{name}: no latch output crossing follows a clock edge")
+    return float(np.mean(path)), float(np.max(latch))
+
+
+def lo_path(args):
+    low_path, low_latch = lo_run("lo_lo.txt", args.vdd - LO_PATH_STEP, args.start)
+    high_path, high_latch = lo_run("lo_hi.txt", args.vdd + LO_PATH_STEP, args.start)
+    return {
+        "sensitivity_ps_per_mv": 1e12 * abs(high_path - low_path) / (2e3 * LO_PATH_STEP),
+        "lo_path_ps": 1e12 * (low_path + high_path) / 2,
+        "latch_ps": 1e12 * max(low_latch, high_latch),
+    }
+
+
+# COMMAND LINE
+
+def time_list(text):
+    try:
+        return [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a comma-separated list of times: {text!r}") from None
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m octant.post")
+    benches = top.add_subparsers(dest="bench", required=True)
+
+    bench = benches.add_parser("pa_full")
+    bench.add_argument("--start", type=float, required=True)
+    bench.add_argument("--periods", type=int, required=True)
+    bench.set_defaults(run=pa_full)
+
+    bench = benches.add_parser("pa_phase")
+    bench.add_argument("--start", type=float, required=True)
+    bench.add_argument("--step", type=float, required=True)
+    bench.add_argument("--periods", type=int, required=True)
+    bench.set_defaults(run=pa_phase)
+
+    bench = benches.add_parser("pa_ripple")
+    bench.add_argument("--start", type=float, required=True)
+    bench.add_argument("--ripple-periods", type=int, default=2)
+    bench.set_defaults(run=pa_ripple)
+
+    bench = benches.add_parser("pa_wake")
+    bench.add_argument("--en", type=time_list, required=True)
+    bench.add_argument("--stop", type=float, required=True)
+    bench.set_defaults(run=pa_wake)
+
+    bench = benches.add_parser("pa_sleep")
+    bench.add_argument("--start", type=float, required=True)
+    bench.set_defaults(run=pa_sleep)
+
+    bench = benches.add_parser("pa_function")
+    bench.add_argument("--first", type=float, required=True)
+    bench.add_argument("--first-start", type=float)
+    bench.add_argument("--symbol", type=float, default=SYMBOL)
+    bench.add_argument("--settle", type=float, default=10e-9)
+    bench.add_argument("--codes", default="benches/pa_function.codes")
+    bench.set_defaults(run=pa_function)
+
+    bench = benches.add_parser("pa_backoff")
+    bench.add_argument("--start0", type=float, required=True)
+    bench.add_argument("--start1", type=float, required=True)
+    bench.add_argument("--periods", type=int, required=True)
+    bench.set_defaults(run=pa_backoff)
+
+    bench = benches.add_parser("lo_path")
+    bench.add_argument("--vdd", type=float, required=True)
+    bench.add_argument("--start", type=float, required=True)
+    bench.set_defaults(run=lo_path)
+
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        figures = args.run(args)
+        bad = [name for name, value in figures.items() if not math.isfinite(value)]
+        if bad:
+            raise BenchFailure(f"figure(s) not finite: {', '.join(bad)}")
+    except (MeasureError, BenchFailure) as error:
+        print(f"{args.bench} failed: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
