@@ -3,6 +3,8 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+.DEFAULT_GOAL := all
+
 include mk/xschem.mk
 include mk/logic.mk
 
