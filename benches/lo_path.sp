@@ -109,5 +109,6 @@ let dm = v(ph4)
 let qm = v(ph6)
 wrdata lo_hi.txt lo gn dm qm
 destroy all
+rusage elapsed
 .endc
 .end

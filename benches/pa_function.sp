@@ -36,5 +36,6 @@ save out
 tran 20p 297n
 let vout = v(out)
 wrdata wave.txt vout
+rusage elapsed
 .endc
 .end

@@ -29,8 +29,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out
-tran 20p 132.8n
+tran 20p 133n
 let vout = v(out)
 wrdata wave.txt vout
+rusage elapsed
 .endc
 .end
