@@ -38,6 +38,26 @@ In the netlists the switch supply VDD_PA is the node VPA (see doc/failures.md).
 
 RESULTS_TABLE
 
+## Benches
+
+Every bench is a plain ngspice deck in benches/ that includes the leaf netlists, the SPICE levels
+above them, the output network and the stimulus, and writes its waveforms for `octant.post`. The LO
+comes through 50 ohm with 60 ps edges, the supplies through 0.2 ohm, EN and the selects through
+2 kohm (a kit flip-flop's output). A window settles for 10 ns after any change and then spans
+whole carrier periods.
+
+| Bench | Measures |
+|---|---|
+| pa_full | output power, drain efficiency from VDD_PA and VDD_D power at full code on line 0 |
+| pa_phase | full code on each line in turn, worst error from 45 degree steps |
+| pa_ripple | worst carrier sideband with 20 mV at 21.696 MHz on VDD_D, over two ripple periods |
+| pa_wake | EN at four offsets across an LO period, time to an envelope within 1 dB of its final value, failing on a wrong phase order |
+| pa_sleep | both supply currents in sleep with the LO running and every transmission gate selected |
+| pa_function | eight codes in all sectors through the decoder RTL in d_cosim at 27.12 MHz, worst vector error after one complex gain |
+| pa_backoff | drain efficiency at 22.5 degrees over that at 0 degrees, amplitude 255 |
+| lo_path | divider, taps, multiplexer and driver alone at ss_cold, delay change with VDD_D and the latch delay |
+| decoder_bench, decoder_reset | the decoder RTL in Icarus over every code against the Python mapping, and unknown outputs after reset |
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice,

@@ -23,3 +23,16 @@ documents.
 ## Header with no model
 A 4,000 um header as one device has no bin in the kit's pfet_01v8_hvt model, and ngspice stopped
 with "could not find a valid modelname". Fix: 800 fingers of 5 um as `m = 800`.
+
+## Q pair started half a carrier period late at ss_cold
+In the first full run, pa_phase at ss_cold put lines 1, 3, 5 and 7 at 180 degrees from their
+places while tt, ss_hot and both ff corners were within 0.1 degree. The Q pair had started one LO
+period off, which is the wrong order that the release is there to prevent. A run of the enable
+network and divider alone at ss_cold showed the cause: the release path (gated LO clock, hvt
+flip-flop, then PARK and PARKB one after the other) takes 900 ps from the LO edge, so PARKB arrives
+after the master latch has turned transparent. The master then drives one output while the other
+is still held, and the pair can be left in a state with both outputs at one level.
+
+Not fixed yet. The release has to finish inside the half LO period in which the master is opaque:
+PARK and PARKB from the flip-flop's two storage nodes at once, a faster clock gate, and a Q release
+sample with more setup margin. The rows that this moves stand in signoff/pending until then.
