@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,10 +25,10 @@ def deck(build, names, stop_ns, data):
     loads = "".join(f"C{name} {name} 0 10f\n" for name in names)
     vectors = " ".join(f"v({name})" for name in names)
     return f"""decoder cosimulation bit order
-.param vdd_d=1.8
-Vclk clk 0 PULSE(0 {{vdd_d}} {PERIOD_NS / 2:.4f}n 50p 50p {PERIOD_NS / 2 - 0.05:.4f}n {PERIOD_NS:.4f}n)
-Vrst rst_n 0 PWL(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.05}n {{vdd_d}})
-.include {build}/decoder_cosim.inc
+.param vdd=1.8
+Vclk clk 0 PULSE(0 {{vdd}} {PERIOD_NS / 2:.4f}n 50p 50p {PERIOD_NS / 2 - 0.05:.4f}n {PERIOD_NS:.4f}n)
+Vrst rst_n 0 PWL(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.05}n {{vdd}})
+.include {build}/cosim_here.inc
 {loads}
 .control
 set num_threads=1
@@ -43,6 +44,12 @@ def test_cosim_nodes_follow_model(tmp_path):
     build = tmp_path / "build"
     subprocess.run(["make", "--no-print-directory", "-f", "mk/logic.mk", f"BUILD={build}",
                     f"{build}/decoder_cosim.inc"], cwd=ROOT, check=True, timeout=300)
+
+    # ngspice lowers the case of the path in sim_args, so the wrapper is reached through a link here,
+    # as signoff does for the benches.
+    (tmp_path / "cosim.vvp").symlink_to(build / "octant_function_cosim.vvp")
+    include = (build / "decoder_cosim.inc").read_text()
+    (build / "cosim_here.inc").write_text(re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["./cosim.vvp"]', include))
 
     names = make_cosim.output_bits()
     codes = make_cosim.read_codes(ROOT / "benches" / "pa_function.codes")
