@@ -32,7 +32,7 @@ lumped model with a Q of 20.
 | octant_cell, octant_array, octant_top | spice | 15 cells of 16 units, groups A and B of 1, 2, 4, 8 |
 | octant_decoder | SystemVerilog | amplitude and phase codes to registered cell selections |
 
-In the netlists the switch supply VDD_PA is the node VPA (see doc/failures.md).
+In the netlists the switch supply VDD_PA is the node VPA (Design failures, "Switch supply lost in the signoff deck").
 
 ## Results
 

@@ -36,3 +36,14 @@ is still held, and the pair can be left in a state with both outputs at one leve
 Not fixed yet. The release has to finish inside the half LO period in which the master is opaque:
 PARK and PARKB from the flip-flop's two storage nodes at once, a faster clock gate, and a Q release
 sample with more setup margin. The rows that this moves stand in signoff/pending until then.
+
+## I pair did not start at ss_cold with VDD_D low
+The lo_path bench at ss_cold with VDD_D at 1.60 V found no edge on the NMOS gate: the I master's
+output sat between 1.2 and 1.6 V and the slave's near ground, while at 1.64 V the pair divided
+normally. A run of the enable network and divider alone at ss_cold showed the same thing after the
+release, with both outputs of a latch at one level. The differential latch has no way out of that
+state once it is there, because its weak keepers only hold it.
+
+Not fixed yet. It is the same release hazard as above made worse by the latch's margin at the
+slow corner, so both are taken together: a release that completes in the opaque half period, and
+keepers strong enough to resolve a latch left at one level.
