@@ -36,7 +36,35 @@ In the netlists the switch supply VDD_PA is the node VPA (Design failures, "Swit
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is drawn yet), in one `signoff run
+signoff/echelon_octant.toml` of 2026-12-19 on this tree, with the leaf cells netlisted from xschem.
+The model has no figures yet.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split |
+|---|---|---|---|---|---|---|
+| Output power at full code, dBm | at least 9 | 11.62 | 10.32 | 10.36 | 12.14 | 12.09 |
+| Drain efficiency from VDD_PA, % | at least 30 | 55.96 | 60.42 | 57.43 | 52.48 | 52.76 |
+| VDD_D power at full code, mW | at most 10 | 7.70 | | | | |
+| Worst polar phase error, deg | at most 3 | 0.03 | 179.99 (unmet) | 0.04 | 0.03 | 0.08 |
+| Same, 8 fixed-seed mismatch samples, deg | at most 3 | 0.42 worst | | | | |
+| Worst ripple sideband, dBc | at most -32 | -38.26 | -28.62 (unmet) | -32.32 | -43.80 | -36.67 |
+| Wake to within 1 dB, ns | at most 50 | 11.38 | no figure, wrong phase order (unmet) | 11.27 | 11.37 | 11.41 |
+| Sleep current, uA | at most 5 | | | | 0.26 | 0.17 (project row) |
+| Vector error through the decoder, % of full scale | at most 8 | 2.30 | no figure, Q pair 180 degrees off (unmet) | no figure, binary groups 10.6 degrees late (unmet) | met | 2.39 |
+| DE at 22.5 degrees over DE at 0 degrees (stretch) | at least 0.7 | 0.80 | 0.18 | 0.76 | 0.81 | 0.80 |
+
+The decoder bench checked 32,768 codes against the Python mapping with no mismatch, and no output
+was unknown after reset. The LO path alone at ss_cold gave no figure in this run, because the I
+pair did not start with VDD_D 20 mV low; an earlier `signoff sim` of the same bench gave 1.29 ps/mV
+(budget 0.6) and a latch delay of 285 ps (budget 400). Every unmet row and every part not built yet
+stands in signoff/pending with its reason.
+
+Run time of each bench at tt in that run, with eight runs side by side on eight cores (setup of
+about one minute included): pa_full 5.4 min, pa_phase 15.6 min, pa_ripple 14.7 min, pa_wake
+10.4 min, pa_backoff 6.3 min, pa_function 50 min; pa_sleep 2.7 min at ff_hot and lo_path 3.8 min at
+ss_cold. The spec check took 97 min in all, so CI takes about 100 min, well over its 30 min aim.
+pa_function alone is over its 12 min budget by four times, and the mismatch run repeats pa_phase
+eight times.
 
 ## Benches
 
