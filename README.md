@@ -50,7 +50,7 @@ The model has no figures yet.
 | Worst ripple sideband, dBc | at most -32 | -38.26 | -28.62 (unmet) | -32.32 | -43.80 | -36.67 |
 | Wake to within 1 dB, ns | at most 50 | 11.38 | no figure, wrong phase order (unmet) | 11.27 | 11.37 | 11.41 |
 | Sleep current, uA | at most 5 | | | | 0.26 | 0.17 (project row) |
-| Vector error through the decoder, % of full scale | at most 8 | 2.30 | no figure, Q pair 180 degrees off (unmet) | no figure, binary groups 10.6 degrees late (unmet) | met | 2.39 |
+| Vector error through the decoder, % of full scale | at most 8 | 2.30 | no figure, Q pair 180 degrees off (unmet) | no figure, binary groups 10.6 degrees late (unmet) | 2.01 | 2.39 |
 | DE at 22.5 degrees over DE at 0 degrees (stretch) | at least 0.7 | 0.80 | 0.18 | 0.76 | 0.81 | 0.80 |
 
 The decoder bench checked 32,768 codes against the Python mapping with no mismatch, and no output
