@@ -6,9 +6,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-import make_selects  # noqa: E402
-
 
 def levels_at(text, node, time):
     """Level (0 or 1, in units of vdd) of a select source at a time."""
