@@ -86,11 +86,13 @@ so and the part stands in signoff/pending.
        can leave it near mid-rail while the Q release samples it, so lines 1, 3, 5 and 7 come out
        180 degrees off until the next sleep.
      - serious
-     - EN passes four flip-flops on LO_I falling before it releases the I pair, so the release
-       reaches the master while it is opaque. The Q release is set on LO_Q falling only when the
-       I master is low, 864 ps after its last edge, and the release timing itself is retimed
-       once more on LO_I rising, so no sampled signal moves near the sampling edge.
-     - pa_wake at every corner with EN at four offsets
+     - EN passes four flip-flops on LO_I falling before it releases the I pair, so that the
+       release reaches the master while it is opaque. The Q release is set on LO_Q falling only
+       when the I master is low, 864 ps after its last edge, and the I release is retimed once
+       more on LO_I rising before that sample. At ss_cold the release path is still too slow for
+       the opaque half period and the Q pair starts 180 degrees off (Design failures), so the
+       case stays open there.
+     - pa_wake at every corner with EN at four offsets; pa_phase and pa_function at ss_cold
    * - Phase codes rotated the output backwards, since line k lags line 0 while the code counts
        lead. Every 64-QAM symbol came out conjugated, and both the decoder bench and pa_function
        followed the same convention.
