@@ -19,7 +19,7 @@ Vsupply_pa s_vpa 0 {vdd_pa}
 Rsupply_pa s_vpa vpa_core 0.2
 
 Xenable en lo_i lo_ib lo_qb qmtap park_i parkb_i park_q parkb_q en_cell sleep vddv vdd_core 0 octant_enable
-Xdivider lo_i lo_ib lo_q lo_qb park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 qmtap vddv 0 octant_divider
+Xdivider lo_i lo_ib lo_q lo_qb park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 qmtap vddv vddv 0 octant_divider
 
 * the measured cell passes line 6, the I master, which moves on LO_I rising
 Vsel on 0 {vdd}

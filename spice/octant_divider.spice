@@ -1,16 +1,17 @@
 * octant_divider: I pair on LO_I and Q pair on LO_Q, master-slave, eight phase lines
 
 .subckt octant_divider LO_I LO_IB LO_Q LO_QB PARK_I PARKB_I PARK_Q PARKB_Q
-+ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 QMTAP VDDV VSS
++ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 QMTAP VDDLO VDDV VSS
 
 * I PAIR
+* the latches run from their own LO supply VDDLO, the taps from the main virtual rail
 * master passes on LO_I high, slave on LO_I low; slave gives lines 0 and 4, master 6 and 2
-Xim PH4 PH0 LO_I LO_IB PARK_I PARKB_I PH6 PH2 VDDV VSS octant_latch
-Xis PH6 PH2 LO_IB LO_I PARK_I PARKB_I PH0 PH4 VDDV VSS octant_latch
+Xim PH4 PH0 LO_I LO_IB PARK_I PARKB_I PH6 PH2 VDDLO VSS octant_latch
+Xis PH6 PH2 LO_IB LO_I PARK_I PARKB_I PH0 PH4 VDDLO VSS octant_latch
 
 * Q PAIR
-Xqm PH5 PH1 LO_Q LO_QB PARK_Q PARKB_Q PH7 PH3 VDDV VSS octant_latch
-Xqs PH7 PH3 LO_QB LO_Q PARK_Q PARKB_Q PH1 PH5 VDDV VSS octant_latch
+Xqm PH5 PH1 LO_Q LO_QB PARK_Q PARKB_Q PH7 PH3 VDDLO VSS octant_latch
+Xqs PH7 PH3 LO_QB LO_Q PARK_Q PARKB_Q PH1 PH5 VDDLO VSS octant_latch
 
 * LINE TAPS
 * one tap a line, as in every cell; the tap of line 6 (I master) feeds the Q release

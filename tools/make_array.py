@@ -51,7 +51,7 @@ def top_netlist():
             "Xenable EN LO_I LO_IB LO_QB qmtap park_i parkb_i park_q parkb_q en_cell sleep vddv VDD_D VSS octant_enable",
             "",
             f"Xdivider LO_I LO_IB LO_Q LO_QB park_i parkb_i park_q parkb_q",
-            f"+ {lines} qmtap vddv VSS octant_divider",
+            f"+ {lines} qmtap vddv vddv VSS octant_divider",
             "",
             "Xarray",
             wrapped([f"PH{k}" for k in LINES] + select_ports() + ["en_cell", "sleep", "RF_TOP", "vddv", "VDD_D", "VPA", "VSS", "octant_array"]),
