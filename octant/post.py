@@ -22,6 +22,7 @@ PHASE_LINE_V = 0.5          # least fundamental of a rail-to-rail phase line
 ORDER_TOLERANCE_DEG = 20.0
 WAKE_ORDER_WINDOW = 10e-9
 WAKE_FINAL_PERIODS = 3
+WAKE_FLAT_DB = 0.1          # final value against the periods before it
 WAKE_RISE_DB = 20.0
 BINARY_ONLY_CODE = (0, 30, 20)  # full, amplitude, phase
 BINARY_ONLY_LIMIT = 0.10
@@ -125,6 +126,13 @@ def wake_run(name, t_en, stop):
     final = measure.final_value(t, vout, FC, stop, WAKE_FINAL_PERIODS)
     if carrier_dbm(final) < MIN_CARRIER_DBM:
         raise BenchFailure(f"{name}: no wake-up, final carrier {carrier_dbm(final):.1f} dBm")
+
+    # A slow tail would be judged against an unsettled final value, so the record must end flat.
+    earlier = measure.final_value(t, vout, FC, stop - WAKE_FINAL_PERIODS / FC, WAKE_FINAL_PERIODS)
+    drift_db = 20 * math.log10(final / earlier) if earlier > 0 else math.inf
+    if abs(drift_db) > WAKE_FLAT_DB:
+        raise BenchFailure(f"{name}: envelope still moving at the end of the record, {drift_db:+.2f} dB "
+                           f"over the last {WAKE_FINAL_PERIODS} periods, limit {WAKE_FLAT_DB} dB")
     before = math.floor((t_en - t[0]) * FC + 1e-9)
     if before < 1:
         raise BenchFailure(f"{name}: no whole carrier period before EN at {t_en:.6g} s")

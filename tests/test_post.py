@@ -204,10 +204,12 @@ WAKE_EN = [20e-9 + 0.29e-9 * run for run in range(4)]
 ONE_DB = math.log(1 / (1 - 10 ** (-1 / 20)))
 
 
-def wake_wave(tmp_path, run, t_en, delay, tau, shifts=(0, 0, 0, 0), line_swing=1.8, always_on=False):
+def wake_wave(tmp_path, run, t_en, delay, tau, shifts=(0, 0, 0, 0), line_swing=1.8, always_on=False,
+              tail=0.0, tail_tau=60e-9):
     t = uneven_time(WAKE_STOP, seed=10 + run)
     on = t > t_en + delay
-    amplitude = 1.3 * (1 - np.exp(-np.where(on, t - t_en - delay, 0) / tau))
+    awake = np.where(on, t - t_en - delay, 0)
+    amplitude = 1.3 * (1 - (1 - tail) * np.exp(-awake / tau) - tail * np.exp(-awake / tail_tau))
     if always_on:
         amplitude = np.full(len(t), 1.3)
     columns = {"time": t, "vout": carrier(t, amplitude * np.exp(0.8j))}
@@ -251,6 +253,13 @@ def test_pa_wake_fails_without_wake_up(tmp_path, run):
 def test_pa_wake_fails_when_on_before_enable(tmp_path, run):
     wake_runs(tmp_path, 1, always_on=True)
     assert_fails(run_wake(run), "wake1.txt: no wake-up, carrier rises only")
+
+
+def test_pa_wake_fails_on_slow_tail(tmp_path, run):
+    # Half the amplitude arrives with a 60 ns time constant. Judged against the end of the record it
+    # would read about 47 ns, while the true 1 dB point is 91 ns after the turn-on.
+    wake_runs(tmp_path, 1, tail=0.5)
+    assert_fails(run_wake(run), "wake1.txt: envelope still moving at the end of the record")
 
 
 def test_pa_wake_fails_on_wrong_phase_order(tmp_path, run):
