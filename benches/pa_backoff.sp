@@ -33,6 +33,5 @@ tran 20p 49.3n
 let vout = v(out)
 let ppa = -v(vpa_core)*i(vsupply_pa)
 wrdata wave.txt vout ppa
-rusage elapsed
 .endc
 .end

@@ -34,6 +34,5 @@ let vout = v(out)
 let ppa = -v(vpa_core)*i(vsupply_pa)
 let pdd = -v(vdd_core)*i(vsupply_d)
 wrdata wave.txt vout ppa pdd
-rusage elapsed
 .endc
 .end

@@ -33,9 +33,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out
-tran 20p 297n
+* d_cosim makes ngspice hold trtol at 1, so the 50 ps step limit is the only departure from the
+* default settings (Simulation notes, "Solver settings and windows").
+tran 20p 297n 0 50p
 let vout = v(out)
 wrdata wave.txt vout
-rusage elapsed
 .endc
 .end

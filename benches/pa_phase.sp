@@ -32,6 +32,5 @@ save out
 tran 20p 133n
 let vout = v(out)
 wrdata wave.txt vout
-rusage elapsed
 .endc
 .end

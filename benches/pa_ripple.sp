@@ -33,6 +33,5 @@ tran 20p 117.2n
 let vout = v(out)
 let vdd = v(vdd_core)
 wrdata wave.txt vout vdd
-rusage elapsed
 .endc
 .end

@@ -33,6 +33,5 @@ tran 20p 29.22n
 let idd = -i(vsupply_d)
 let ipa = -i(vsupply_pa)
 wrdata wave.txt idd ipa
-rusage elapsed
 .endc
 .end

@@ -69,6 +69,5 @@ let ph2 = v(xdut.ph2)
 let ph3 = v(xdut.ph3)
 wrdata wake3.txt vout ph0 ph1 ph2 ph3
 destroy all
-rusage elapsed
 .endc
 .end

@@ -107,3 +107,75 @@ so and the part stands in signoff/pending.
      - pa_function carries amplitude 30 at 22.5 degrees into a sector, where a = b = 15 uses only
        the two groups, and fails if that vector's own error exceeds 10 %.
      - pa_function at every corner; tests/test_post.py
+
+Second round
+------------
+
+After the first cut was built, one reviewer read its netlists and ran three short decks of the
+drivers and slices, and another read the revised plan (LO supply, drawn core, model, simulation
+cost) by hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The switch gates overlap. GN falls 51 to 75 ps after gp in a 16-unit cell and up to 114 ps
+       in a 1-unit cell, so the PMOS turns on before the NMOS turns off, at an estimated 11 to 18 %
+       of VDD_PA power. The other edge leaves up to 140 ps of dead time, in which the bottom plate
+       overshot to 2.25 V at ff_split.
+     - serious
+     - DRIVER_FIX_12
+     - drive_skew at every corner (rows drive_skew_ps, drive_lead_ps, drive_crowbar_pct); pa_full
+       drain efficiency
+   * - The lo_path latch figure was taken from the last LO edge of either sense, so it wrapped at
+       576 ps. A 700 ps latch read 124 ps and passed the 400 ps row.
+     - serious
+     - The latch delay is measured from the LO rising edge that caused the output, and the
+       measurement fails when edge counts differ or a delay reaches half an LO period.
+     - tests/test_lo_path.py (a 700 ps latch must fail); row lo_path_latch at ss_cold
+   * - The PMOS gate buffer's pfet_01v8 sits on VDD_PA with its gate swinging only to VDD_D. At
+       ff_split it conducts 66 uA per 16-unit slice while its input is high, about 1.1 mW.
+     - moderate
+     - DRIVER_FIX_14
+     - drive_skew crowbar at ff_split; pa_full and pa_sleep at ff_split
+   * - A decoupling capacitor behind the LO header discharges in sleep and recharges through
+       20 ohm at every wake, so the ramp and not the release sets the pairs' order.
+     - serious
+     - The LO supply runs VDD_D, filter resistor, capacitor and then the header, so the capacitor
+       stays charged in sleep.
+     - pa_wake at every corner with EN at four offsets; divider_start
+   * - The taps' current grows with the number of cells on, so taps on the 20 ohm filter would turn
+       code into about 6 mV of droop, a 0.5 degree AM-PM with a 24 ns memory.
+     - moderate
+     - Only the four latches, whose load does not depend on code, sit on the filtered node. The
+       taps stay on the main header.
+     - lo_path (VDDLO and its ripple); row function at every corner
+   * - pfet_01v8_lvt has no bin at L = 0.15 um, and at 0.35 um it loads every phase line about
+       40 % more.
+     - moderate
+     - Dropped from the plan.
+     - none needed
+   * - A skew bench on the schematic drivers never sees the drawn wiring. A 1-unit cell's unit
+       sits at the array centre, 70 to 80 um from its driver, about 24 ps at ss_hot against the
+       5 ps budget.
+     - moderate
+     - The gate wire estimates were redrawn from a common-centroid floorplan, and drive_skew moves
+       onto the extracted core once it is drawn.
+     - drive_skew at every corner now; on the extracted core at ss_hot and ss_cold once the core is
+       drawn (drawn_array in signoff/pending)
+   * - The extracted core has about 2,400 MOSFETs against 1,400, so CI would grow to an estimated
+       80 minutes, and KLU in the global [spice] options breaks the model's .noise run.
+     - moderate
+     - Solver settings are chosen deck by deck against the default settings, and windows are
+       trimmed (Simulation notes, "Solver settings and windows").
+     - CI wall time and each bench's CPU time in the README
+   * - The pa_wake record ended 31 ns after EN, and its final value was the last three periods of
+       that record, so a slow tail was judged against an unsettled value.
+     - moderate
+     - The measurement fails unless the last three carrier periods agree with the three before
+       them within 0.1 dB.
+     - tests/test_post.py (a wake with a 60 ns tail that would read 47 ns must fail); row wake_ns
