@@ -10,7 +10,7 @@ include mk/logic.mk
 
 SELECTS := $(patsubst %,$(BUILD)/benches/select_%.inc,full phase backoff all)
 
-.PHONY: all netlists benches spice-current test signoff check clean setup
+.PHONY: all netlists benches spice-current test signoff check clean setup mismatch
 
 all: netlists benches spice-current
 
@@ -36,6 +36,11 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# LONGER SWEEPS
+# Outside CI. Each writes a record under results/, failures too.
+mismatch: all
+	$(PYTHON) tools/mismatch.py --samples 50
 
 # SET-UP
 # The EDA tools (ngspice, xschem, Icarus, signoff) come with the machine; setup checks that they
