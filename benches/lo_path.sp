@@ -1,4 +1,4 @@
-lo_path: divider, taps, multiplexer and driver alone, with VDD_D 20 mV below and above its value
+lo_path: divider, taps, one multiplexer and driver with 20 mV at 21.696 MHz on VDD_D
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/octant_latch.spice
 .include ../build/xschem/octant_mux8.spice
@@ -11,17 +11,23 @@ lo_path: divider, taps, multiplexer and driver alone, with VDD_D 20 mV below and
 .include ../build/xschem/octant_enable.spice
 .include ../spice/octant_divider.spice
 .include stimulus.inc
-.param vdd=1.8 vdd_pa=1.8 t_en=1n dv=-20m
+.param vdd=1.8 vdd_pa=1.8 t_en=1n
 
-Vsupply_d s_vdd 0 {vdd+dv}
+* SUPPLIES
+* The ripple starts once the pairs run, so the start from park is judged at VDD_D itself.
+Vsupply_d s_vdd 0 sin({vdd} 20m 21.696e6 10n)
 Rsupply_d s_vdd vdd_core 0.2
 Vsupply_pa s_vpa 0 {vdd_pa}
 Rsupply_pa s_vpa vpa_core 0.2
 
+* ENABLE AND DIVIDER
 Xenable en lo_i lo_ib lo_qb qmtap park_i parkb_i park_q parkb_q en_cell sleep vddv vdd_core 0 octant_enable
 Xdivider lo_i lo_ib lo_q lo_qb park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 qmtap vddv vddv 0 octant_divider
+* virtual rail decoupling of octant_top
+Xdecap vddv 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=8 m=8
 
-* the measured cell passes line 6, the I master, which moves on LO_I rising
+* MEASURED CELL
+* Gate 6 passes the tap of line 2, the I master's QB, so mux0 follows line 6 and moves on LO_I rising.
 Vsel on 0 {vdd}
 Xmux0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 0 0 0 0 0 on 0 on on on on on on 0 on 0 mux0 vddv 0 octant_mux8
 Xdriver mux0 en_cell sleep gn gpi vddv vdd_core 0 octant_drv_w16
@@ -90,25 +96,12 @@ Cline7 ph7 0 60f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save lo_i gn ph4 ph6
-alterparam dv=-20m
-reset
-tran 10p 30n
-let lo = v(lo_i)
-let gn = v(gn)
-let dm = v(ph4)
-let qm = v(ph6)
-wrdata lo_lo.txt lo gn dm qm
-destroy all
-alterparam dv=20m
-reset
-tran 10p 30n
-let lo = v(lo_i)
-let gn = v(gn)
-let dm = v(ph4)
-let qm = v(ph6)
-wrdata lo_hi.txt lo gn dm qm
-destroy all
+save lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux0 gn vdd_core vddv
+tran 20p 126n
+let mux = v(mux0)
+let vdd = v(vdd_core)
+let vddlo = v(vddv)
+wrdata lo_path.txt lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux gn vdd vddlo
 rusage elapsed
 .endc
 .end

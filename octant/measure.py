@@ -272,3 +272,63 @@ def crossing_delays(t, a, b, level_a, level_b, edge_a="rise", edge_b="both", aft
     if after is not None:
         starts = starts[starts >= after]
     return delays_to_next(starts, crossings(t, b, level_b, edge_b))
+
+
+def caused_delays(causes, effects, limit):
+    """Delay from each cause to its own effect, every cause having exactly one effect within limit."""
+    causes = np.asarray(causes, dtype=float)
+    effects = np.asarray(effects, dtype=float)
+    if len(causes) == 0:
+        raise MeasureError("no causing edge in the window")
+
+    # Pairing in order only holds when the counts agree, because an effect that lands past the
+    # limit would otherwise be paired with the next cause and read short.
+    inside = effects[(effects >= causes[0]) & (effects < causes[-1] + limit)]
+    if len(inside) != len(causes):
+        raise MeasureError(f"{len(causes)} causing edges but {len(inside)} output crossings within "
+                           f"{1e12 * limit:.0f} ps of them")
+    delays = inside - causes
+    if np.any(delays < 0) or np.any(delays >= limit):
+        worst = delays[np.argmax(np.abs(delays))]
+        raise MeasureError(f"an output crossing is {1e12 * worst:.0f} ps from its causing edge, "
+                           f"outside 0 to {1e12 * limit:.0f} ps")
+    return delays
+
+
+# SLOW MODULATION
+
+def modulation(times, values, f, t0, periods, drift_order=3):
+    """Phasor X at f of samples over whole periods from t0, v ~ |X| cos(2 pi f t + angle X).
+
+    The fit also takes a polynomial drift and a term that alternates from sample to sample,
+    so a supply still settling and unequal rising and falling edges stay out of X.
+    """
+    count = whole_periods(periods)
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape:
+        raise MeasureError(f"{times.size} sample times against {values.size} values")
+    stop = t0 + count / f
+    inside = (times >= t0 - TIME_TOLERANCE) & (times < stop - TIME_TOLERANCE)
+    if np.count_nonzero(inside) < MIN_SAMPLES_PER_PERIOD * count:
+        raise MeasureError(f"{np.count_nonzero(inside)} samples in {count} period(s) at {f:.6g} Hz "
+                           f"starting {t0:.6g} s, too few to resolve the modulation")
+    times, values = times[inside], values[inside]
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a sample of the modulation is not a finite number")
+
+    omega = 2 * math.pi * f
+    scaled = 2 * (times - t0) / (stop - t0) - 1
+    columns = [np.cos(omega * times), np.sin(omega * times), (-1.0) ** np.arange(len(times))]
+    columns += [scaled**order for order in range(drift_order + 1)]
+    solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    if rank < len(columns):
+        raise MeasureError("samples too sparse to separate the modulation from drift")
+    return complex(solution[0], -solution[1])
+
+
+def period_means(t, v, t0, period, count):
+    """Mean of v over each of count consecutive periods from t0, stamped at their centres."""
+    starts = t0 + period * np.arange(count)
+    means = np.array([mean(t, v, start, start + period) for start in starts])
+    return starts + period / 2, means

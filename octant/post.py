@@ -25,7 +25,15 @@ WAKE_FINAL_PERIODS = 3
 WAKE_RISE_DB = 20.0
 BINARY_ONLY_CODE = (0, 30, 20)  # full, amplitude, phase
 BINARY_ONLY_LIMIT = 0.10
-LO_PATH_STEP = 20e-3        # VDD_D offset of each lo_path run, V
+LO_PERIOD = 1 / (2 * FC)
+LO_PER_RIPPLE = round(2 * FC / FR)
+
+# clock, output and name of each divider latch
+LATCHES = (("lo_i", "ph6", "I master"), ("lo_ib", "ph0", "I slave"),
+           ("lo_q", "ph7", "Q master"), ("lo_qb", "ph1", "Q slave"))
+# segments of the measured path: LO_I to line 2, line 2 to the multiplexer node, that node to GN
+SEGMENTS = (("latch", "ph2", "I master to line 2"), ("line", "mux", "tap and transmission gate"),
+            ("driver", "gn", "driver"))
 
 
 class BenchFailure(Exception):
@@ -248,34 +256,71 @@ def pa_backoff(args):
 
 # LO PATH
 
-def lo_run(name, supply, start):
-    wave = load(name, ["lo", "gn", "dm", "qm"])
-    t = wave["time"]
-    level = supply / 2
-
-    path = measure.crossing_delays(t, wave["lo"], wave["gn"], level, level, "rise", "both", after=start)
-    if len(path) == 0:
-        raise BenchFailure(f"{name}: no gn crossing follows an LO rising edge after {start:.6g} s")
-
-    clock = measure.crossings(t, wave["lo"], level)
-    clock = clock[clock >= start]
-    for column in ("dm", "qm"):
-        if np.count_nonzero(measure.crossings(t, wave[column], level) >= start) < 2:
-            raise BenchFailure(f"{name}: divider latch {column} does not toggle after {start:.6g} s")
-    latch = measure.delays_from_last(clock, measure.crossings(t, wave["qm"], level))
-    if len(latch) == 0:
-        raise BenchFailure(f"{name}: no latch output crossing follows a clock edge")
-    return float(np.mean(path)), float(np.max(latch))
-
-
 def lo_path(args):
-    low_path, low_latch = lo_run("lo_lo.txt", args.vdd - LO_PATH_STEP, args.start)
-    high_path, high_latch = lo_run("lo_hi.txt", args.vdd + LO_PATH_STEP, args.start)
-    return {
-        "sensitivity_ps_per_mv": 1e12 * abs(high_path - low_path) / (2e3 * LO_PATH_STEP),
-        "lo_path_ps": 1e12 * (low_path + high_path) / 2,
-        "latch_ps": 1e12 * max(low_latch, high_latch),
+    columns = ["lo_i", "lo_ib", "lo_q", "lo_qb", "ph0", "ph1", "ph2", "ph6", "ph7", "mux", "gn", "vdd", "vddlo"]
+    wave = load("lo_path.txt", columns)
+    t = wave["time"]
+    level = args.vdd / 2
+    count = round(args.ripple_periods * LO_PER_RIPPLE)
+    stop = args.start + count * LO_PERIOD
+
+    def edges(name, edge="both"):
+        return measure.crossings(t, wave[name], level, edge)
+
+    def caused(name, causes, what):
+        try:
+            return measure.caused_delays(causes, edges(name), LO_PERIOD / 2)
+        except MeasureError as error:
+            raise BenchFailure(f"{what}: {error}") from None
+
+    # supply ripple
+    # Each supply is averaged over LO periods to drop the switching, which scales the ripple
+    # by sinc(pi FR T) and is undone here.
+    boxcar = math.sin(math.pi * FR * LO_PERIOD) / (math.pi * FR * LO_PERIOD)
+    centres, vdd = measure.period_means(t, wave["vdd"], args.start, LO_PERIOD, count)
+    ripple = measure.modulation(centres, vdd, FR, args.start, args.ripple_periods) / boxcar
+    if abs(abs(ripple) - RIPPLE_V) > RIPPLE_TOLERANCE * RIPPLE_V:
+        raise BenchFailure(f"ripple on vdd is {1e3 * abs(ripple):.2f} mV at {FR / 1e6:.3f} MHz, "
+                           f"the bench needs {1e3 * RIPPLE_V:.0f} mV within {100 * RIPPLE_TOLERANCE:.0f} %")
+    _, vddlo = measure.period_means(t, wave["vddlo"], args.start, LO_PERIOD, count)
+    vddlo_ripple = measure.modulation(centres, vddlo, FR, args.start, args.ripple_periods) / boxcar
+
+    # latches, each from the LO edge that opens it
+    worst_latch = 0.0
+    for clock, output, latch in LATCHES:
+        opening = edges(clock, "rise")
+        opening = opening[(opening >= args.start) & (opening < stop)]
+        worst_latch = max(worst_latch, float(np.max(caused(output, opening, f"latch {latch}"))))
+
+    # path segments, each from the crossing that the previous one caused
+    lo = edges("lo_i", "rise")
+    lo = lo[(lo >= args.start) & (lo < stop)]
+    segments = {}
+    cause = lo
+    for name, node, what in SEGMENTS:
+        segments[name] = caused(node, cause, what)
+        cause = cause + segments[name]
+    path = cause - lo
+
+    def sensitivity(delays):
+        return abs(measure.modulation(lo, 1e12 * delays, FR, args.start, args.ripple_periods)) / (1e3 * abs(ripple))
+
+    phase = measure.modulation(lo, path, FR, args.start, args.ripple_periods) / ripple
+    figures = {
+        "sensitivity_ps_per_mv": sensitivity(path),
+        "latch_ps_per_mv": sensitivity(segments["latch"]),
+        "line_ps_per_mv": sensitivity(segments["line"]),
+        "driver_ps_per_mv": sensitivity(segments["driver"]),
+        "sensitivity_phase_deg": math.degrees(math.atan2(phase.imag, phase.real)),
+        "lo_path_ps": 1e12 * float(np.mean(path)),
+        "latch_ps": 1e12 * worst_latch,
+        "line_ps": 1e12 * float(np.mean(segments["line"])),
+        "driver_ps": 1e12 * float(np.mean(segments["driver"])),
+        "vddlo_v": measure.mean(t, wave["vddlo"], args.start, stop),
+        "vddlo_ripple_mv": 1e3 * abs(vddlo_ripple),
+        "ripple_mv": 1e3 * abs(ripple),
     }
+    return figures
 
 
 # COMMAND LINE
@@ -333,6 +378,7 @@ def parser():
     bench = benches.add_parser("lo_path")
     bench.add_argument("--vdd", type=float, required=True)
     bench.add_argument("--start", type=float, required=True)
+    bench.add_argument("--ripple-periods", type=int, default=2)
     bench.set_defaults(run=lo_path)
 
     return top

@@ -411,69 +411,6 @@ def test_pa_backoff_fails_without_carrier(tmp_path, run):
                  "no carrier in window 1")
 
 
-# LO PATH
-
-LO_PERIOD = 1 / (2 * FC)
-LO_START = 3e-9
-
-
-def edges_wave(t, edges, high, rise=40e-12):
-    times, values = [], []
-    level = 0.0
-    for edge in edges:
-        times += [edge - rise / 2, edge + rise / 2]
-        values += [level, high - level]
-        level = high - level
-    return np.interp(t, times, values)
-
-
-def lo_wave(tmp_path, name, supply, path_delay, latch_delays, toggling=True):
-    t = uneven_time(30e-9, step=3e-12, seed=len(name) + int(1e3 * supply))
-    rising = 0.3e-9 + LO_PERIOD * np.arange(25)
-    falling = rising + LO_PERIOD / 2
-
-    # The first edge pair is before the window and carries delays that must not count.
-    path = np.full(len(rising), path_delay)
-    path[0] = 400e-12
-    latch = np.resize(np.asarray(latch_delays, dtype=float), len(falling))
-    latch[0] = 300e-12
-
-    clock = np.sort(np.concatenate((rising, falling)))
-    write_wave(tmp_path, name, {
-        "time": t,
-        "lo": edges_wave(t, clock, supply),
-        "gn": edges_wave(t, rising + path, supply),
-        "dm": edges_wave(t, rising + 200e-12, supply),
-        "qm": edges_wave(t, falling + latch, supply) if toggling else np.zeros(len(t)),
-    })
-
-
-@pytest.mark.parametrize("low_path, high_path, low_latch, high_latch", [
-    (100e-12, 96e-12, (60e-12, 75e-12, 65e-12), (55e-12, 68e-12)),
-    (96e-12, 100e-12, (60e-12, 68e-12, 65e-12), (55e-12, 75e-12)),
-])
-def test_lo_path(tmp_path, run, low_path, high_path, low_latch, high_latch):
-    lo_wave(tmp_path, "lo_lo.txt", 1.78, low_path, low_latch)
-    lo_wave(tmp_path, "lo_hi.txt", 1.82, high_path, high_latch)
-    code, figures, _ = run("lo_path", "--vdd", 1.8, "--start", LO_START)
-    assert code == 0
-    assert figures["sensitivity_ps_per_mv"] == pytest.approx(0.1, abs=1e-3)
-    assert figures["lo_path_ps"] == pytest.approx(98, abs=0.05)
-    assert figures["latch_ps"] == pytest.approx(75, abs=0.05)
-
-
-def test_lo_path_fails_on_stopped_latch(tmp_path, run):
-    lo_wave(tmp_path, "lo_lo.txt", 1.78, 100e-12, (60e-12,))
-    lo_wave(tmp_path, "lo_hi.txt", 1.82, 96e-12, (60e-12,), toggling=False)
-    assert_fails(run("lo_path", "--vdd", 1.8, "--start", LO_START), "lo_hi.txt: divider latch qm does not toggle")
-
-
-def test_lo_path_fails_on_stuck_gate(tmp_path, run):
-    lo_wave(tmp_path, "lo_lo.txt", 1.78, 100e-12, (60e-12,))
-    lo_wave(tmp_path, "lo_hi.txt", 1.82, 96e-12, (60e-12,))
-    assert_fails(run("lo_path", "--vdd", 1.8, "--start", 40e-9), "no gn crossing")
-
-
 # COMMAND LINE
 
 def test_command_line(tmp_path):
