@@ -9,6 +9,7 @@ lo_path: divider, taps, one multiplexer and driver with 20 mV at 21.696 MHz on V
 .include ../build/xschem/octant_drv_w16.spice
 .include ../build/xschem/octant_slice.spice
 .include ../build/xschem/octant_enable.spice
+.include ../build/xschem/octant_lo_supply.spice
 .include ../spice/octant_divider.spice
 .include stimulus.inc
 .param vdd=1.8 vdd_pa=1.8 t_en=1n
@@ -20,9 +21,10 @@ Rsupply_d s_vdd vdd_core 0.2
 Vsupply_pa s_vpa 0 {vdd_pa}
 Rsupply_pa s_vpa vpa_core 0.2
 
-* ENABLE AND DIVIDER
+* ENABLE, LO SUPPLY AND DIVIDER
 Xenable en lo_i lo_ib lo_qb qmtap park_i parkb_i park_q parkb_q en_cell sleep vddv vdd_core 0 octant_enable
-Xdivider lo_i lo_ib lo_q lo_qb park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 qmtap vddv vddv 0 octant_divider
+Xlo_supply vdd_core sleep vddlo 0 octant_lo_supply
+Xdivider lo_i lo_ib lo_q lo_qb park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 qmtap vddlo vddv 0 octant_divider
 * virtual rail decoupling of octant_top
 Xdecap vddv 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=8 m=8
 
@@ -96,12 +98,12 @@ Cline7 ph7 0 60f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux0 gn vdd_core vddv
+save lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux0 gn vdd_core vddlo xlo_supply.vf
 tran 20p 126n
 let mux = v(mux0)
 let vdd = v(vdd_core)
-let vddlo = v(vddv)
-wrdata lo_path.txt lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux gn vdd vddlo
+let vfilter = v(xlo_supply.vf)
+wrdata lo_path.txt lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux gn vdd vfilter vddlo
 rusage elapsed
 .endc
 .end

@@ -257,7 +257,7 @@ def pa_backoff(args):
 # LO PATH
 
 def lo_path(args):
-    columns = ["lo_i", "lo_ib", "lo_q", "lo_qb", "ph0", "ph1", "ph2", "ph6", "ph7", "mux", "gn", "vdd", "vddlo"]
+    columns = ["lo_i", "lo_ib", "lo_q", "lo_qb", "ph0", "ph1", "ph2", "ph6", "ph7", "mux", "gn", "vdd", "vfilter", "vddlo"]
     wave = load("lo_path.txt", columns)
     t = wave["time"]
     level = args.vdd / 2
@@ -317,6 +317,7 @@ def lo_path(args):
         "line_ps": 1e12 * float(np.mean(segments["line"])),
         "driver_ps": 1e12 * float(np.mean(segments["driver"])),
         "vddlo_v": measure.mean(t, wave["vddlo"], args.start, stop),
+        "lo_header_mv": 1e3 * measure.mean(t, wave["vfilter"] - wave["vddlo"], args.start, stop),
         "vddlo_ripple_mv": 1e3 * abs(vddlo_ripple),
         "ripple_mv": 1e3 * abs(ripple),
     }

@@ -18,6 +18,7 @@ RIPPLE = 20e-3
 VDDLO_DROP = 20e-3
 VDDLO_RIPPLE = 6e-3
 VDDLO_LAG = math.radians(70)
+HEADER_DROP = 3e-3
 
 
 def uneven_time(stop, step=5e-12, seed=3):
@@ -78,6 +79,7 @@ def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, latches
         "mux": edges_wave(t, line2 + line, VDD),
         "gn": VDD - edges_wave(t, line2 + line + driver, VDD),
         "vdd": VDD + vdd_ripple(t, ripple),
+        "vfilter": VDD - VDDLO_DROP + HEADER_DROP + vddlo_ripple(t),
         "vddlo": VDD - VDDLO_DROP + vddlo_ripple(t),
     }
     if stopped:
@@ -138,6 +140,7 @@ def test_lo_path(tmp_path, run, slopes):
     assert figures["driver_ps"] == pytest.approx(220, abs=0.2)
     assert figures["latch_ps"] == pytest.approx(260, abs=0.2)
     assert figures["vddlo_v"] == pytest.approx(VDD - VDDLO_DROP, abs=0.5e-3)
+    assert figures["lo_header_mv"] == pytest.approx(1e3 * HEADER_DROP, abs=0.01)
     assert figures["vddlo_ripple_mv"] == pytest.approx(1e3 * VDDLO_RIPPLE, rel=0.01)
     assert figures["ripple_mv"] == pytest.approx(1e3 * RIPPLE, rel=0.01)
 

@@ -44,23 +44,25 @@ def array_netlist():
 def top_netlist():
     lines = " ".join(f"PH{k}" for k in LINES)
     ports = ["LO_I", "LO_IB", "LO_Q", "LO_QB", "EN"] + select_ports() + ["RF_TOP", "VDD_D", "VPA", "VSS"]
-    text = [HEADER, "* octant_top: enable network, divider and array",
+    text = [HEADER, "* octant_top: enable network, LO supply, divider and array",
             "* VPA is the switch supply VDD_PA. No node may be named vdd_pa, because ngspice puts the value",
             "* of the corner parameter vdd_pa in its place inside a subcircuit that has parameters.\n",
             ".subckt octant_top", wrapped(ports), "",
             "Xenable EN LO_I LO_IB LO_QB qmtap park_i parkb_i park_q parkb_q en_cell sleep vddv VDD_D VSS octant_enable",
             "",
-            f"Xdivider LO_I LO_IB LO_Q LO_QB park_i parkb_i park_q parkb_q",
-            f"+ {lines} qmtap vddv vddv VSS octant_divider",
+            "* the latches run from their own filtered supply, the taps stay on vddv",
+            "Xlo_supply VDD_D sleep vddlo VSS octant_lo_supply",
+            "Xdivider LO_I LO_IB LO_Q LO_QB park_i parkb_i park_q parkb_q",
+            f"+ {lines} qmtap vddlo vddv VSS octant_divider",
             "",
             "Xarray",
             wrapped([f"PH{k}" for k in LINES] + select_ports() + ["en_cell", "sleep", "RF_TOP", "vddv", "VDD_D", "VPA", "VSS", "octant_array"]),
             "",
             "* VIRTUAL RAIL DECOUPLING",
             "* eight 30 um MIM squares, about 15 pF, hold vddv through the header's own resistance",
-            "Xdecap vddv VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8",
+            "Xdecap vddv VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=8 m=8",
             ".ends", ""]
-    return "\n".join(text).replace(f"+ {lines}", "+ " + " ".join(f"PH{k}" for k in LINES))
+    return "\n".join(text)
 
 
 def dut_include():
