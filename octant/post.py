@@ -273,9 +273,8 @@ def lo_path(args):
         except MeasureError as error:
             raise BenchFailure(f"{what}: {error}") from None
 
-    # supply ripple
-    # Each supply is averaged over LO periods to drop the switching, which scales the ripple
-    # by sinc(pi FR T) and is undone here.
+    # Each supply is averaged over LO periods to drop the switching. That scales the ripple by
+    # sinc(pi FR T), which is undone here.
     boxcar = math.sin(math.pi * FR * LO_PERIOD) / (math.pi * FR * LO_PERIOD)
     centres, vdd = measure.period_means(t, wave["vdd"], args.start, LO_PERIOD, count)
     ripple = measure.modulation(centres, vdd, FR, args.start, args.ripple_periods) / boxcar
@@ -306,7 +305,7 @@ def lo_path(args):
         return abs(measure.modulation(lo, 1e12 * delays, FR, args.start, args.ripple_periods)) / (1e3 * abs(ripple))
 
     phase = measure.modulation(lo, path, FR, args.start, args.ripple_periods) / ripple
-    figures = {
+    return {
         "sensitivity_ps_per_mv": sensitivity(path),
         "latch_ps_per_mv": sensitivity(segments["latch"]),
         "line_ps_per_mv": sensitivity(segments["line"]),
@@ -321,7 +320,6 @@ def lo_path(args):
         "vddlo_ripple_mv": 1e3 * abs(vddlo_ripple),
         "ripple_mv": 1e3 * abs(ripple),
     }
-    return figures
 
 
 # COMMAND LINE
