@@ -9,7 +9,7 @@ T {20 ohm onto 1.2 nF, 24 ns, about 10.7 dB at 21.696 MHz (typical); n+ poly, 48
 T {330 + 330 MIM squares of 30 um, cap_mim_m3_2 stacked over cap_mim_m3_1, 297,000 um2 of each} 400 34 0 0 0.3 0.3 {}
 T {The capacitor sits ahead of the header, so it stays charged in sleep and a wake never waits for it.} 400 58 0 0 0.3 0.3 {}
 T {latch header} 1000 -20 0 0 0.4 0.4 {}
-T {hvt, 400 x 5 um, about 2.5 ohm at ss; the latches draw about 1 mA} 1000 10 0 0 0.3 0.3 {}
+T {hvt for sleep leakage; 400 x 5 um drop about 2 mV at the latches' 0.65 mA (ss_cold)} 1000 10 0 0 0.3 0.3 {}
 T {C1 and C2 pass mult instead of the kit format's MF, which the cap models do not declare.} -40 390 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD_D}
 C {devices/ipin.sym} 0 30 0 0 {name=p2 lab=SLEEP}
