@@ -104,6 +104,5 @@ let mux = v(mux0)
 let vdd = v(vdd_core)
 let vfilter = v(xlo_supply.vf)
 wrdata lo_path.txt lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux gn vdd vfilter vddlo
-rusage elapsed
 .endc
 .end
