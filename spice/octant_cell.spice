@@ -1,81 +1,112 @@
 * octant_cell_wN: multiplexer, driver and N slices for each weight N
 
+* GATE WIRE ESTIMATES
+* The kit has no wire model for schematic nets, so each gate net (GN, and GPI to the PMOS
+* buffers) is a plain pi of C and R from this floorplan. Units sit on an 8 um pitch in
+* common centroid, 17 x 17 inside a ring of dummies (19 x 19, 152 um a side), with the
+* drivers along one edge, so a cell's centroid is about 80 um from its driver. Each net runs
+* in metal 2, 0.28 um wide: 0.45 ohm/um (0.125 ohm/sq) and 0.08 fF/um to substrate
+* (sky130_fd_sc_hd nom tech LEF), doubled to 0.16 fF/um for neighbours at minimum space.
+* Wire per cell, trunk to the centre plus branches to its units: 80, 96, 128, 176 and
+* 330 um for 1, 2, 4, 8 and 16 units. Half the C sits at the driver and half with the
+* slices, behind the R of the run to the farthest unit.
+
 .subckt octant_cell_w1 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + S0 S1 S2 S3 S4 S5 S6 S7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
-+ OFF EN_CELL SLEEP TOP VDDV VDD_D VPA VSS
++ OFF SLEEP TOP VDDV VDD_D VPA VSS
 Xmux PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + S0 S1 S2 S3 S4 S5 S6 S7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
 + OFF mux VDDV VSS octant_mux8
-Xdrv mux EN_CELL SLEEP gn gpi VDDV VDD_D VSS octant_drv_w1
+Xdrv mux SLEEP gn gpi VDDV VDD_D VSS octant_drv_w1
 * the N slices switch together, so one instance of units = N stands for them
-Xslice gn gpi TOP VPA VSS octant_slice units=1
-* estimated gate wiring
-Cgn gn VSS {5f + 1*1.5f}
-Cgpi gpi VSS {5f + 1*1f}
+Xslice gn_far gpi_far TOP VPA VSS octant_slice units=1
+* gate wiring, 80 um
+Cgn gn VSS 6.4f
+Rgn gn gn_far 36
+Cgn_far gn_far VSS 6.4f
+Cgpi gpi VSS 6.4f
+Rgpi gpi gpi_far 36
+Cgpi_far gpi_far VSS 6.4f
 .ends
 
 .subckt octant_cell_w2 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + S0 S1 S2 S3 S4 S5 S6 S7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
-+ OFF EN_CELL SLEEP TOP VDDV VDD_D VPA VSS
++ OFF SLEEP TOP VDDV VDD_D VPA VSS
 Xmux PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + S0 S1 S2 S3 S4 S5 S6 S7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
 + OFF mux VDDV VSS octant_mux8
-Xdrv mux EN_CELL SLEEP gn gpi VDDV VDD_D VSS octant_drv_w2
+Xdrv mux SLEEP gn gpi VDDV VDD_D VSS octant_drv_w2
 * the N slices switch together, so one instance of units = N stands for them
-Xslice gn gpi TOP VPA VSS octant_slice units=2
-* estimated gate wiring
-Cgn gn VSS {5f + 2*1.5f}
-Cgpi gpi VSS {5f + 2*1f}
+Xslice gn_far gpi_far TOP VPA VSS octant_slice units=2
+* gate wiring, 96 um
+Cgn gn VSS 7.68f
+Rgn gn gn_far 39.6
+Cgn_far gn_far VSS 7.68f
+Cgpi gpi VSS 7.68f
+Rgpi gpi gpi_far 39.6
+Cgpi_far gpi_far VSS 7.68f
 .ends
 
 .subckt octant_cell_w4 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + S0 S1 S2 S3 S4 S5 S6 S7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
-+ OFF EN_CELL SLEEP TOP VDDV VDD_D VPA VSS
++ OFF SLEEP TOP VDDV VDD_D VPA VSS
 Xmux PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + S0 S1 S2 S3 S4 S5 S6 S7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
 + OFF mux VDDV VSS octant_mux8
-Xdrv mux EN_CELL SLEEP gn gpi VDDV VDD_D VSS octant_drv_w4
+Xdrv mux SLEEP gn gpi VDDV VDD_D VSS octant_drv_w4
 * the N slices switch together, so one instance of units = N stands for them
-Xslice gn gpi TOP VPA VSS octant_slice units=4
-* estimated gate wiring
-Cgn gn VSS {5f + 4*1.5f}
-Cgpi gpi VSS {5f + 4*1f}
+Xslice gn_far gpi_far TOP VPA VSS octant_slice units=4
+* gate wiring, 128 um
+Cgn gn VSS 10.2f
+Rgn gn gn_far 41.4
+Cgn_far gn_far VSS 10.2f
+Cgpi gpi VSS 10.2f
+Rgpi gpi gpi_far 41.4
+Cgpi_far gpi_far VSS 10.2f
 .ends
 
 .subckt octant_cell_w8 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + S0 S1 S2 S3 S4 S5 S6 S7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
-+ OFF EN_CELL SLEEP TOP VDDV VDD_D VPA VSS
++ OFF SLEEP TOP VDDV VDD_D VPA VSS
 Xmux PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + S0 S1 S2 S3 S4 S5 S6 S7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
 + OFF mux VDDV VSS octant_mux8
-Xdrv mux EN_CELL SLEEP gn gpi VDDV VDD_D VSS octant_drv_w8
+Xdrv mux SLEEP gn gpi VDDV VDD_D VSS octant_drv_w8
 * the N slices switch together, so one instance of units = N stands for them
-Xslice gn gpi TOP VPA VSS octant_slice units=8
-* estimated gate wiring
-Cgn gn VSS {5f + 8*1.5f}
-Cgpi gpi VSS {5f + 8*1f}
+Xslice gn_far gpi_far TOP VPA VSS octant_slice units=8
+* gate wiring, 176 um
+Cgn gn VSS 14.1f
+Rgn gn gn_far 45
+Cgn_far gn_far VSS 14.1f
+Cgpi gpi VSS 14.1f
+Rgpi gpi gpi_far 45
+Cgpi_far gpi_far VSS 14.1f
 .ends
 
 .subckt octant_cell_w16 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + S0 S1 S2 S3 S4 S5 S6 S7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
-+ OFF EN_CELL SLEEP TOP VDDV VDD_D VPA VSS
++ OFF SLEEP TOP VDDV VDD_D VPA VSS
 Xmux PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + S0 S1 S2 S3 S4 S5 S6 S7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
 + OFF mux VDDV VSS octant_mux8
-Xdrv mux EN_CELL SLEEP gn gpi VDDV VDD_D VSS octant_drv_w16
+Xdrv mux SLEEP gn gpi VDDV VDD_D VSS octant_drv_w16
 * the N slices switch together, so one instance of units = N stands for them
-Xslice gn gpi TOP VPA VSS octant_slice units=16
-* estimated gate wiring
-Cgn gn VSS {5f + 16*1.5f}
-Cgpi gpi VSS {5f + 16*1f}
+Xslice gn_far gpi_far TOP VPA VSS octant_slice units=16
+* gate wiring, 330 um
+Cgn gn VSS 26.4f
+Rgn gn gn_far 63.9
+Cgn_far gn_far VSS 26.4f
+Cgpi gpi VSS 26.4f
+Rgpi gpi gpi_far 63.9
+Cgpi_far gpi_far VSS 26.4f
 .ends

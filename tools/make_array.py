@@ -26,7 +26,7 @@ def array_netlist():
             ".subckt octant_array", wrapped(ports), ""]
     for c, weight in enumerate(WEIGHTS):
         words = lines + [f"sel{c}_{k}" for k in LINES] + [f"seln{c}_{k}" for k in LINES]
-        words += [f"off{c}", "EN_CELL", "SLEEP", "RF_TOP", "VDDV", "VDD_D", "VPA", "VSS", f"octant_cell_w{weight}"]
+        words += [f"off{c}", "SLEEP", "RF_TOP", "VDDV", "VDD_D", "VPA", "VSS", f"octant_cell_w{weight}"]
         text += [f"Xcell{c}", wrapped(words)]
     text += ["",
              "* ESTIMATED WIRING",
@@ -34,8 +34,8 @@ def array_netlist():
              *[f"Cline{k} PH{k} VSS 60f" for k in LINES],
              "* top plates joined in metal 4 and 5 over the array",
              "Ctop RF_TOP VSS 300f",
-             "* en_cell and sleep each reach 23 drivers",
-             "Cen EN_CELL VSS 60f",
+             "* sleep reaches 23 drivers. EN_CELL stays on the port list for the top level but reaches",
+             "* no cell, because the drivers start on the multiplexer node alone.",
              "Csleep SLEEP VSS 60f",
              ".ends", ""]
     return "\n".join(text)

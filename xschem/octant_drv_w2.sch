@@ -4,57 +4,60 @@ K {}
 V {}
 S {}
 E {}
-T {nand2 with en_cell} 500 -20 0 0 0.4 0.4 {}
-T {0.42 um: the multiplexer node sees one NAND input} 500 10 0 0 0.3 0.3 {}
-T {first inverter, drives both gate paths} 1240 -20 0 0 0.4 0.4 {}
-T {0.42/0.84 um drives the NMOS gate driver and 2 PMOS buffer inputs} 1240 10 0 0 0.3 0.3 {}
-T {sleep clamp} 1860 -20 0 0 0.4 0.4 {}
-T {holds gpi low in sleep, so gn is high and every PMOS buffer output at VPA} 1860 10 0 0 0.3 0.3 {}
-T {nmos gate driver, pmos on vdd_d conducts in sleep} 2280 -20 0 0 0.4 0.4 {}
-T {0.42/1 um for 2 switch gates, scaled with the weight} 2280 10 0 0 0.3 0.3 {}
-N 660 120 710 120 {lab=VDDV}
-N 660 90 660 60 {lab=VDDV}
-N 660 240 710 240 {lab=VSS}
-N 660 150 660 210 {lab=na}
-N 660 360 710 360 {lab=VSS}
-N 660 270 660 330 {lab=x}
-N 660 390 660 420 {lab=VSS}
+T {first inverter on the multiplexer node} 500 -80 0 0 0.4 0.4 {}
+T {1 x 0.8/0.5 um, one unit for each share of the load} 500 -50 0 0 0.3 0.3 {}
+T {dummy input load} 860 -80 0 0 0.4 0.4 {}
+T {4 more units' gates, so every weight puts 5 units on the multiplexer node} 860 -50 0 0 0.3 0.3 {}
+T {sleep clamp} 1220 -80 0 0 0.4 0.4 {}
+T {holds GPI low in sleep, so GN is high and every PMOS buffer output at VPA} 1220 -50 0 0 0.3 0.3 {}
+T {NMOS gate driver, skewed} 1580 -80 0 0 0.4 0.4 {}
+T {1 x 2.15/2.2 um: strong pull-down so GN falls ahead of gp, weak pull-up so it rises after} 1580 -50 0 0 0.3 0.3 {}
 N 620 120 600 120 {lab=MUX}
-N 620 240 600 240 {lab=MUX}
-N 600 120 600 240 {lab=MUX}
-N 980 120 1030 120 {lab=VDDV}
-N 980 90 980 60 {lab=VDDV}
-N 980 150 980 180 {lab=na}
-N 1400 120 1450 120 {lab=VDDV}
-N 1400 90 1400 60 {lab=VDDV}
-N 1400 240 1450 240 {lab=VSS}
-N 1400 150 1400 210 {lab=GPI}
-N 1400 270 1400 300 {lab=VSS}
-N 1360 120 1340 120 {lab=na}
-N 1360 240 1340 240 {lab=na}
-N 1340 120 1340 240 {lab=na}
-N 2020 240 2070 240 {lab=VSS}
-N 2020 210 2020 180 {lab=GPI}
-N 2020 270 2020 300 {lab=VSS}
-N 2440 120 2490 120 {lab=VDD_D}
-N 2440 90 2440 60 {lab=VDD_D}
-N 2440 240 2490 240 {lab=VSS}
-N 2440 150 2440 210 {lab=GN}
-N 2440 270 2440 300 {lab=VSS}
-N 2400 120 2380 120 {lab=GPI}
-N 2400 240 2380 240 {lab=GPI}
-N 2380 120 2380 240 {lab=GPI}
+N 660 90 660 60 {lab=VDDV}
+N 660 150 660 180 {lab=GPI}
+N 660 120 710 120 {lab=VDDV}
+N 620 300 600 300 {lab=MUX}
+N 660 270 660 240 {lab=GPI}
+N 660 330 660 360 {lab=VSS}
+N 660 300 710 300 {lab=VSS}
+N 980 120 960 120 {lab=MUX}
+N 1020 90 1020 60 {lab=VDDV}
+N 1020 150 1020 180 {lab=VDDV}
+N 1020 120 1070 120 {lab=VDDV}
+N 980 300 960 300 {lab=MUX}
+N 1020 270 1020 240 {lab=VSS}
+N 1020 330 1020 360 {lab=VSS}
+N 1020 300 1070 300 {lab=VSS}
+N 1340 300 1320 300 {lab=SLEEP}
+N 1380 270 1380 240 {lab=GPI}
+N 1380 330 1380 360 {lab=VSS}
+N 1380 300 1430 300 {lab=VSS}
+N 1700 120 1680 120 {lab=GPI}
+N 1740 90 1740 60 {lab=VDD_D}
+N 1740 150 1740 180 {lab=GN}
+N 1740 120 1790 120 {lab=VDD_D}
+N 1700 300 1680 300 {lab=GPI}
+N 1740 270 1740 240 {lab=GN}
+N 1740 330 1740 360 {lab=VSS}
+N 1740 300 1790 300 {lab=VSS}
+N 2060 120 2040 120 {lab=GPI}
+N 2100 90 2100 60 {lab=VDDV}
+N 2100 150 2100 180 {lab=VDDV}
+N 2100 120 2150 120 {lab=VDDV}
+N 2060 300 2040 300 {lab=GPI}
+N 2100 270 2100 240 {lab=VSS}
+N 2100 330 2100 360 {lab=VSS}
+N 2100 300 2150 300 {lab=VSS}
 C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=MUX}
-C {devices/ipin.sym} 0 30 0 0 {name=p2 lab=EN_CELL}
-C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=SLEEP}
-C {devices/opin.sym} 200 0 0 0 {name=p4 lab=GN}
-C {devices/opin.sym} 200 30 0 0 {name=p5 lab=GPI}
-C {devices/iopin.sym} 200 60 0 0 {name=p6 lab=VDDV}
-C {devices/iopin.sym} 200 90 0 0 {name=p7 lab=VDD_D}
-C {devices/iopin.sym} 200 120 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 120 0 0 {name=MPA
+C {devices/ipin.sym} 0 30 0 0 {name=p2 lab=SLEEP}
+C {devices/opin.sym} 200 0 0 0 {name=p3 lab=GN}
+C {devices/opin.sym} 200 30 0 0 {name=p4 lab=GPI}
+C {devices/iopin.sym} 200 60 0 0 {name=p5 lab=VDDV}
+C {devices/iopin.sym} 200 90 0 0 {name=p6 lab=VDD_D}
+C {devices/iopin.sym} 200 120 0 0 {name=p7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 640 120 0 0 {name=MP1
 L=0.15
-W=0.42
+W=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,11 +69,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 710 120 0 1 {name=l1 lab=VDDV}
+C {devices/lab_pin.sym} 600 120 0 0 {name=l1 lab=MUX}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l2 lab=VDDV}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 240 0 0 {name=MNA
+C {devices/lab_pin.sym} 660 180 0 1 {name=l3 lab=GPI}
+C {devices/lab_pin.sym} 710 120 0 1 {name=l4 lab=VDDV}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 300 0 0 {name=MN1
 L=0.15
-W=0.42
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -82,32 +87,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 710 240 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 660 180 0 1 {name=l4 lab=na}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 360 0 0 {name=MNB
+C {devices/lab_pin.sym} 600 300 0 0 {name=l5 lab=MUX}
+C {devices/lab_pin.sym} 660 240 0 1 {name=l6 lab=GPI}
+C {devices/lab_pin.sym} 660 360 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 710 300 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=MPD
 L=0.15
-W=0.42
+W=0.8
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 710 360 0 1 {name=l5 lab=VSS}
-C {devices/lab_pin.sym} 660 300 0 1 {name=l6 lab=x}
-C {devices/lab_pin.sym} 660 420 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 600 180 0 0 {name=l8 lab=MUX}
-C {devices/lab_pin.sym} 620 360 0 0 {name=l9 lab=EN_CELL}
-C {sky130_fd_pr/pfet_01v8.sym} 960 120 0 0 {name=MPB
-L=0.15
-W=0.42
-nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -117,31 +105,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1030 120 0 1 {name=l10 lab=VDDV}
-C {devices/lab_pin.sym} 980 60 0 1 {name=l11 lab=VDDV}
-C {devices/lab_pin.sym} 980 180 0 1 {name=l12 lab=na}
-C {devices/lab_pin.sym} 940 120 0 0 {name=l13 lab=EN_CELL}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 120 0 0 {name=MP1
+C {devices/lab_pin.sym} 960 120 0 0 {name=l9 lab=MUX}
+C {devices/lab_pin.sym} 1020 60 0 1 {name=l10 lab=VDDV}
+C {devices/lab_pin.sym} 1020 180 0 1 {name=l11 lab=VDDV}
+C {devices/lab_pin.sym} 1070 120 0 1 {name=l12 lab=VDDV}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MND
 L=0.15
-W=0.84
+W=0.5
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1450 120 0 1 {name=l14 lab=VDDV}
-C {devices/lab_pin.sym} 1400 60 0 1 {name=l15 lab=VDDV}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 240 0 0 {name=MN1
-L=0.15
-W=0.42
-nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -151,11 +123,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1450 240 0 1 {name=l16 lab=VSS}
-C {devices/lab_pin.sym} 1400 180 0 1 {name=l17 lab=GPI}
-C {devices/lab_pin.sym} 1400 300 0 1 {name=l18 lab=VSS}
-C {devices/lab_pin.sym} 1340 180 0 0 {name=l19 lab=na}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 240 0 0 {name=MNC
+C {devices/lab_pin.sym} 960 300 0 0 {name=l13 lab=MUX}
+C {devices/lab_pin.sym} 1020 240 0 1 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 1020 360 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 1070 300 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 300 0 0 {name=MNC
 L=0.15
 W=0.42
 nf=1
@@ -169,13 +141,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2070 240 0 1 {name=l20 lab=VSS}
-C {devices/lab_pin.sym} 2020 180 0 1 {name=l21 lab=GPI}
-C {devices/lab_pin.sym} 2020 300 0 1 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} 1980 240 0 0 {name=l23 lab=SLEEP}
-C {sky130_fd_pr/pfet_01v8.sym} 2420 120 0 0 {name=MP2
+C {devices/lab_pin.sym} 1320 300 0 0 {name=l17 lab=SLEEP}
+C {devices/lab_pin.sym} 1380 240 0 1 {name=l18 lab=GPI}
+C {devices/lab_pin.sym} 1380 360 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 1430 300 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1720 120 0 0 {name=MP2
 L=0.15
-W=1
+W=2.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,14 +156,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2490 120 0 1 {name=l24 lab=VDD_D}
-C {devices/lab_pin.sym} 2440 60 0 1 {name=l25 lab=VDD_D}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2420 240 0 0 {name=MN2
+C {devices/lab_pin.sym} 1680 120 0 0 {name=l21 lab=GPI}
+C {devices/lab_pin.sym} 1740 60 0 1 {name=l22 lab=VDD_D}
+C {devices/lab_pin.sym} 1740 180 0 1 {name=l23 lab=GN}
+C {devices/lab_pin.sym} 1790 120 0 1 {name=l24 lab=VDD_D}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 300 0 0 {name=MN2
 L=0.15
-W=0.42
+W=2.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -200,10 +174,46 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2490 240 0 1 {name=l26 lab=VSS}
-C {devices/lab_pin.sym} 2440 180 0 1 {name=l27 lab=GN}
-C {devices/lab_pin.sym} 2440 300 0 1 {name=l28 lab=VSS}
-C {devices/lab_pin.sym} 2380 180 0 0 {name=l29 lab=GPI}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l25 lab=GPI}
+C {devices/lab_pin.sym} 1740 240 0 1 {name=l26 lab=GN}
+C {devices/lab_pin.sym} 1740 360 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1790 300 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 120 0 0 {name=MPM
+L=0.15
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2040 120 0 0 {name=l29 lab=GPI}
+C {devices/lab_pin.sym} 2100 60 0 1 {name=l30 lab=VDDV}
+C {devices/lab_pin.sym} 2100 180 0 1 {name=l31 lab=VDDV}
+C {devices/lab_pin.sym} 2150 120 0 1 {name=l32 lab=VDDV}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 300 0 0 {name=MNM
+L=0.15
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2040 300 0 0 {name=l33 lab=GPI}
+C {devices/lab_pin.sym} 2100 240 0 1 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 2100 360 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 2150 300 0 1 {name=l36 lab=VSS}

@@ -31,9 +31,9 @@ C {devices/ipin.sym} 0 30 0 0 {name=p2 lab=GPI}
 C {devices/iopin.sym} 200 0 0 0 {name=p3 lab=TOP}
 C {devices/iopin.sym} 200 30 0 0 {name=p4 lab=VPA}
 C {devices/iopin.sym} 200 60 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 120 0 0 {name=MPB
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 640 120 0 0 {name=MPB
 L=0.15
-W=1.2
+W=0.8
 nf=1
 mult=\{units\}
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -42,13 +42,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 710 120 0 1 {name=l1 lab=VPA}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l2 lab=VPA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 240 0 0 {name=MNB
-L=0.15
+C {sky130_fd_pr/nfet_01v8.sym} 640 240 0 0 {name=MNB
+L=0.3
 W=0.6
 nf=1
 mult=\{units\}
@@ -58,7 +58,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 710 240 0 1 {name=l3 lab=VSS}

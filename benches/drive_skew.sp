@@ -1,0 +1,132 @@
+drive_skew: multiplexer, driver and slices of every weight from one phase line
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/octant_mux8.spice
+.include ../build/xschem/octant_drv_w1.spice
+.include ../build/xschem/octant_drv_w2.spice
+.include ../build/xschem/octant_drv_w4.spice
+.include ../build/xschem/octant_drv_w8.spice
+.include ../build/xschem/octant_drv_w16.spice
+.include ../build/xschem/octant_slice.spice
+.include ../spice/octant_cell.spice
+.param vdd=1.8 vdd_pa=1.8 fc=433.92e6 tedge=60p
+
+* SUPPLIES
+Vsupply_d s_vdd 0 {vdd}
+Rsupply_d s_vdd vdd_core 0.2
+* about the enable network's header in transmit
+Rheader vdd_core vddv 1
+Vsupply_pa s_vpa 0 {vdd_pa}
+Rsupply_pa s_vpa vpa_core 0.2
+Vpa1 vpa_core vpa1 0
+Vpa2 vpa_core vpa2 0
+Vpa4 vpa_core vpa4 0
+Vpa8 vpa_core vpa8 0
+Vpa16 vpa_core vpa16 0
+
+* PHASE LINE
+* The divider latch's output stacks (12 um PMOS under a 16 um clock device, 4 um NMOS over
+* 6 um) act about like this inverter.
+Vlo s_lo 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {0.5/fc-tedge} {1/fc})
+Rlo s_lo lo 50
+XMPL ph0 lo vdd_core vdd_core sky130_fd_pr__pfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041 sa=0 sb=0 sd=0 mult=1 m=1
+XMNL ph0 lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.121 nrs=0.121 sa=0 sb=0 sd=0 mult=1 m=1
+* the other 18 cells' taps on line 0, each loaded by its two gates' diffusion
+XMPT ph0_taps ph0 vddv vddv sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=18 m=18
+XMNT ph0_taps ph0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483 sa=0 sb=0 sd=0 mult=18 m=18
+Ctaps ph0_taps 0 36f
+* line wiring past 23 multiplexers, as in the array
+Cline ph0 0 60f
+* the other lines rest low
+Vrest rest 0 0
+
+* CELLS
+* every cell selects line 0, its top plates into its share of the 27.5 ohm load
+Vsel on 0 {vdd}
+Xw1 ph0 rest rest rest rest rest rest rest on 0 0 0 0 0 0 0 0 on on on on on on on
++ 0 0 top1 vddv vdd_core vpa1 0 octant_cell_w1
+Xw2 ph0 rest rest rest rest rest rest rest on 0 0 0 0 0 0 0 0 on on on on on on on
++ 0 0 top2 vddv vdd_core vpa2 0 octant_cell_w2
+Xw4 ph0 rest rest rest rest rest rest rest on 0 0 0 0 0 0 0 0 on on on on on on on
++ 0 0 top4 vddv vdd_core vpa4 0 octant_cell_w4
+Xw8 ph0 rest rest rest rest rest rest rest on 0 0 0 0 0 0 0 0 on on on on on on on
++ 0 0 top8 vddv vdd_core vpa8 0 octant_cell_w8
+Xw16 ph0 rest rest rest rest rest rest rest on 0 0 0 0 0 0 0 0 on on on on on on on
++ 0 0 top16 vddv vdd_core vpa16 0 octant_cell_w16
+Rtop1 top1 0 7425
+Rtop2 top2 0 3713
+Rtop4 top4 0 1856
+Rtop8 top8 0 928
+Rtop16 top16 0 464
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd_core vpa_core
++ xw1.gpi xw1.mux xw1.gn_far xw1.xslice.gp i(vpa1)
++ @m.xw1.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw1.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
++ @m.xw1.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw1.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
++ xw2.gpi xw2.mux xw2.gn_far xw2.xslice.gp i(vpa2)
++ @m.xw2.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw2.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
++ @m.xw2.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw2.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
++ xw4.gpi xw4.mux xw4.gn_far xw4.xslice.gp i(vpa4)
++ @m.xw4.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw4.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
++ @m.xw4.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw4.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
++ xw8.gpi xw8.mux xw8.gn_far xw8.xslice.gp i(vpa8)
++ @m.xw8.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw8.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
++ @m.xw8.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw8.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
++ xw16.gpi xw16.mux xw16.gn_far xw16.xslice.gp i(vpa16)
++ @m.xw16.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw16.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
++ @m.xw16.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw16.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
+tran 5p 16.2n
+let vdd = v(vdd_core)
+let vpa = v(vpa_core)
+let mid1 = v(xw1.gpi)
+let mux1 = v(xw1.mux)
+let gn1 = v(xw1.gn_far)
+let gp1 = v(xw1.xslice.gp)
+let ipa1 = i(vpa1)
+let ips1 = @m.xw1.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
+let ins1 = @m.xw1.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
+let ipb1 = @m.xw1.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
+let inb1 = @m.xw1.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
+let mid2 = v(xw2.gpi)
+let mux2 = v(xw2.mux)
+let gn2 = v(xw2.gn_far)
+let gp2 = v(xw2.xslice.gp)
+let ipa2 = i(vpa2)
+let ips2 = @m.xw2.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
+let ins2 = @m.xw2.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
+let ipb2 = @m.xw2.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
+let inb2 = @m.xw2.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
+let mid4 = v(xw4.gpi)
+let mux4 = v(xw4.mux)
+let gn4 = v(xw4.gn_far)
+let gp4 = v(xw4.xslice.gp)
+let ipa4 = i(vpa4)
+let ips4 = @m.xw4.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
+let ins4 = @m.xw4.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
+let ipb4 = @m.xw4.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
+let inb4 = @m.xw4.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
+let mid8 = v(xw8.gpi)
+let mux8 = v(xw8.mux)
+let gn8 = v(xw8.gn_far)
+let gp8 = v(xw8.xslice.gp)
+let ipa8 = i(vpa8)
+let ips8 = @m.xw8.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
+let ins8 = @m.xw8.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
+let ipb8 = @m.xw8.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
+let inb8 = @m.xw8.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
+let mid16 = v(xw16.gpi)
+let mux16 = v(xw16.mux)
+let gn16 = v(xw16.gn_far)
+let gp16 = v(xw16.xslice.gp)
+let ipa16 = i(vpa16)
+let ips16 = @m.xw16.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
+let ins16 = @m.xw16.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
+let ipb16 = @m.xw16.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
+let inb16 = @m.xw16.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
+wrdata wave.txt vdd vpa mid1 mid2 mid4 mid8 mid16 mux1 gn1 gp1 ipa1 ips1 ins1 ipb1 inb1 mux2 gn2 gp2 ipa2 ips2 ins2 ipb2 inb2 mux4 gn4 gp4 ipa4 ips4 ins4 ipb4 inb4 mux8 gn8 gp8 ipa8 ips8 ins8 ipb8 inb8 mux16 gn16 gp16 ipa16 ips16 ins16 ipb16 inb16
+rusage elapsed
+.endc
+.end
