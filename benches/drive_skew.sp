@@ -31,8 +31,8 @@ Rlo s_lo lo 50
 XMPL ph0 lo vdd_core vdd_core sky130_fd_pr__pfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041 sa=0 sb=0 sd=0 mult=1 m=1
 XMNL ph0 lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.121 nrs=0.121 sa=0 sb=0 sd=0 mult=1 m=1
 * the other 18 cells' taps on line 0, each loaded by its two gates' diffusion
-XMPT ph0_taps ph0 vddv vddv sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=18 m=18
-XMNT ph0_taps ph0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483 sa=0 sb=0 sd=0 mult=18 m=18
+XMPT ph0_taps ph0 vddv vddv sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.121 nrs=0.121 sa=0 sb=0 sd=0 mult=18 m=18
+XMNT ph0_taps ph0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=18 m=18
 Ctaps ph0_taps 0 36f
 * line wiring past 23 multiplexers, as in the array
 Cline ph0 0 60f
@@ -63,25 +63,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd_core vpa_core
-+ xw1.gpi xw1.mux xw1.gn_far xw1.xslice.gp i(vpa1)
++ xw1.mux xw1.gn_far xw1.xslice.gp i(vpa1)
 + @m.xw1.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw1.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw1.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw1.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw2.gpi xw2.mux xw2.gn_far xw2.xslice.gp i(vpa2)
++ xw2.mux xw2.gn_far xw2.xslice.gp i(vpa2)
 + @m.xw2.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw2.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw2.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw2.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw4.gpi xw4.mux xw4.gn_far xw4.xslice.gp i(vpa4)
++ xw4.mux xw4.gn_far xw4.xslice.gp i(vpa4)
 + @m.xw4.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw4.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw4.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw4.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw8.gpi xw8.mux xw8.gn_far xw8.xslice.gp i(vpa8)
++ xw8.mux xw8.gn_far xw8.xslice.gp i(vpa8)
 + @m.xw8.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw8.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw8.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw8.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw16.gpi xw16.mux xw16.gn_far xw16.xslice.gp i(vpa16)
++ xw16.mux xw16.gn_far xw16.xslice.gp i(vpa16)
 + @m.xw16.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw16.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw16.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw16.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
 tran 5p 16.2n
 let vdd = v(vdd_core)
 let vpa = v(vpa_core)
-let mid1 = v(xw1.gpi)
 let mux1 = v(xw1.mux)
 let gn1 = v(xw1.gn_far)
 let gp1 = v(xw1.xslice.gp)
@@ -90,7 +89,6 @@ let ips1 = @m.xw1.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
 let ins1 = @m.xw1.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 let ipb1 = @m.xw1.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
 let inb1 = @m.xw1.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-let mid2 = v(xw2.gpi)
 let mux2 = v(xw2.mux)
 let gn2 = v(xw2.gn_far)
 let gp2 = v(xw2.xslice.gp)
@@ -99,7 +97,6 @@ let ips2 = @m.xw2.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
 let ins2 = @m.xw2.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 let ipb2 = @m.xw2.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
 let inb2 = @m.xw2.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-let mid4 = v(xw4.gpi)
 let mux4 = v(xw4.mux)
 let gn4 = v(xw4.gn_far)
 let gp4 = v(xw4.xslice.gp)
@@ -108,7 +105,6 @@ let ips4 = @m.xw4.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
 let ins4 = @m.xw4.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 let ipb4 = @m.xw4.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
 let inb4 = @m.xw4.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-let mid8 = v(xw8.gpi)
 let mux8 = v(xw8.mux)
 let gn8 = v(xw8.gn_far)
 let gp8 = v(xw8.xslice.gp)
@@ -117,7 +113,6 @@ let ips8 = @m.xw8.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
 let ins8 = @m.xw8.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 let ipb8 = @m.xw8.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
 let inb8 = @m.xw8.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-let mid16 = v(xw16.gpi)
 let mux16 = v(xw16.mux)
 let gn16 = v(xw16.gn_far)
 let gp16 = v(xw16.xslice.gp)
@@ -126,7 +121,7 @@ let ips16 = @m.xw16.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
 let ins16 = @m.xw16.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 let ipb16 = @m.xw16.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
 let inb16 = @m.xw16.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-wrdata wave.txt vdd vpa mid1 mid2 mid4 mid8 mid16 mux1 gn1 gp1 ipa1 ips1 ins1 ipb1 inb1 mux2 gn2 gp2 ipa2 ips2 ins2 ipb2 inb2 mux4 gn4 gp4 ipa4 ips4 ins4 ipb4 inb4 mux8 gn8 gp8 ipa8 ips8 ins8 ipb8 inb8 mux16 gn16 gp16 ipa16 ips16 ins16 ipb16 inb16
+wrdata wave.txt vdd vpa mux1 gn1 gp1 ipa1 ips1 ins1 ipb1 inb1 mux2 gn2 gp2 ipa2 ips2 ins2 ipb2 inb2 mux4 gn4 gp4 ipa4 ips4 ins4 ipb4 inb4 mux8 gn8 gp8 ipa8 ips8 ins8 ipb8 inb8 mux16 gn16 gp16 ipa16 ips16 ins16 ipb16 inb16
 rusage elapsed
 .endc
 .end

@@ -272,3 +272,27 @@ def crossing_delays(t, a, b, level_a, level_b, edge_a="rise", edge_b="both", aft
     if after is not None:
         starts = starts[starts >= after]
     return delays_to_next(starts, crossings(t, b, level_b, edge_b))
+
+
+def edge_delays(t, source, target, level_source, level_target, edge, t0, t1):
+    """Delay from each crossing of source in [t0, t1) to the next crossing of target in the same sense."""
+    starts = crossings(t, source, level_source, edge)
+    starts = starts[(starts >= t0) & (starts < t1)]
+    delays = delays_to_next(starts, crossings(t, target, level_target, edge))
+    if len(delays) < len(starts):
+        raise MeasureError(f"{len(starts) - len(delays)} {edge} edge(s) after {t0:.6g} s have no answering edge")
+    return delays
+
+
+# CHARGE
+
+def charge(t, i, t0, t1):
+    return mean(t, i, t0, t1) * (t1 - t0)
+
+
+def overlap_charge(t, first, second, t0, t1):
+    """Charge that passes through two devices in series at once: the smaller current where both are positive."""
+    times, a = _window(t, first, t0, t1)
+    _, b = _window(t, second, t0, t1)
+    common = np.clip(np.minimum(a, b), 0, None)
+    return float(np.sum(np.diff(times) * (common[:-1] + common[1:]) / 2))

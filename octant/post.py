@@ -26,6 +26,8 @@ WAKE_RISE_DB = 20.0
 BINARY_ONLY_CODE = (0, 30, 20)  # full, amplitude, phase
 BINARY_ONLY_LIMIT = 0.10
 LO_PATH_STEP = 20e-3        # VDD_D offset of each lo_path run, V
+WEIGHTS = (1, 2, 4, 8, 16)
+MIN_SUPPLY = 1.0            # V, below this a supply column is taken as dead
 
 
 class BenchFailure(Exception):
@@ -278,6 +280,74 @@ def lo_path(args):
     }
 
 
+# DRIVERS
+
+def gate_timing(t, wave, weight, vdd, vpa, start, stop, periods):
+    """Delays from the multiplexer node to GN, and the lead of the turning-off gate, for each edge."""
+    mux, gn, gp = (wave[f"{name}{weight}"] for name in ("mux", "gn", "gp"))
+    timing = {}
+    for edge in ("rise", "fall"):
+        edges = measure.crossings(t, mux, vdd / 2, edge)
+        count = np.count_nonzero((edges >= start) & (edges < stop))
+        if count != periods:
+            raise BenchFailure(f"weight {weight}: {count} {edge} edge(s) of the multiplexer node in "
+                               f"{periods} carrier periods")
+        to_gn = measure.edge_delays(t, mux, gn, vdd / 2, vdd / 2, edge, start, stop)
+        to_gp = measure.edge_delays(t, mux, gp, vdd / 2, vpa / 2, edge, start, stop)
+        if max(np.max(to_gn), np.max(to_gp)) >= 0.5 / FC:
+            raise BenchFailure(f"weight {weight}: a gate answers a {edge} edge of the multiplexer node "
+                               f"only after half a carrier period")
+        # NMOS turns on at the rising edge, so gp must lead there and GN at the falling edge.
+        lead = to_gn - to_gp if edge == "rise" else to_gp - to_gn
+        timing[edge] = (float(np.mean(to_gn)), lead)
+    return timing
+
+
+def drive_skew(args):
+    names = ["vdd", "vpa"] + [f"{name}{weight}" for weight in WEIGHTS
+                              for name in ("mux", "gn", "gp", "ipa", "ips", "ins", "ipb", "inb")]
+    wave = load("wave.txt", names)
+    t = wave["time"]
+    stop = window_end(args.start, args.periods)
+    vdd = measure.mean(t, wave["vdd"], args.start, stop)
+    vpa = measure.mean(t, wave["vpa"], args.start, stop)
+    if min(vdd, vpa) < MIN_SUPPLY:
+        raise BenchFailure(f"supplies at {vdd:.3f} V and {vpa:.3f} V, the bench needs both above {MIN_SUPPLY} V")
+
+    figures = {}
+    delays = {"rise": [], "fall": []}
+    leads = []
+    crowbar = []
+    for weight in WEIGHTS:
+        timing = gate_timing(t, wave, weight, vdd, vpa, args.start, stop, args.periods)
+        for edge, (delay, lead) in timing.items():
+            delays[edge].append(delay)
+            figures[f"delay_{edge}_ps_{weight}"] = 1e12 * delay
+            if np.min(lead) < 0:
+                raise BenchFailure(f"weight {weight}: the gates overlap at the {edge} edge of the multiplexer node, "
+                                   f"the turning-on gate leads by {-1e12 * np.min(lead):.1f} ps")
+            leads.append(lead)
+
+        # crowbar through the switch and through the PMOS gate buffer
+        shoot = sum(measure.overlap_charge(t, wave[f"{high}{weight}"], wave[f"{low}{weight}"], args.start, stop)
+                    for high, low in (("ips", "ins"), ("ipb", "inb")))
+        drawn = measure.charge(t, wave[f"ipa{weight}"], args.start, stop)
+        if drawn - shoot <= 0:
+            raise BenchFailure(f"weight {weight}: no switching charge from VDD_PA ({1e15 * drawn:.2f} fC drawn, "
+                               f"{1e15 * shoot:.2f} fC of it crowbar)")
+        crowbar.append(100 * shoot / (drawn - shoot))
+        figures[f"crowbar_pct_{weight}"] = crowbar[-1]
+
+    leads = np.concatenate(leads)
+    return {
+        "spread_ps": 1e12 * max(max(values) - min(values) for values in delays.values()),
+        "skew_ps": 1e12 * float(np.max(leads)),
+        "lead_ps": 1e12 * float(np.min(leads)),
+        "crowbar_pct": max(crowbar),
+        **figures,
+    }
+
+
 # COMMAND LINE
 
 def time_list(text):
@@ -334,6 +404,11 @@ def parser():
     bench.add_argument("--vdd", type=float, required=True)
     bench.add_argument("--start", type=float, required=True)
     bench.set_defaults(run=lo_path)
+
+    bench = benches.add_parser("drive_skew")
+    bench.add_argument("--start", type=float, required=True)
+    bench.add_argument("--periods", type=int, required=True)
+    bench.set_defaults(run=drive_skew)
 
     return top
 

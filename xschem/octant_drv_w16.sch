@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {first inverter on the multiplexer node} 500 -80 0 0 0.4 0.4 {}
-T {5 x 0.8/0.5 um, one unit for each share of the load} 500 -50 0 0 0.3 0.3 {}
+T {5 x 1.6/1.0 um, one unit for each share of the load} 500 -50 0 0 0.3 0.3 {}
 T {sleep clamp} 860 -80 0 0 0.4 0.4 {}
 T {holds GPI low in sleep, so GN is high and every PMOS buffer output at VPA} 860 -50 0 0 0.3 0.3 {}
 T {NMOS gate driver, skewed} 1220 -80 0 0 0.4 0.4 {}
-T {5 x 2.15/2.2 um: strong pull-down so GN falls ahead of gp, weak pull-up so it rises after} 1220 -50 0 0 0.3 0.3 {}
+T {15 x 0.8 um hvt, 40 x 0.42 um} 1220 -50 0 0 0.3 0.3 {}
+T {in the buffer's widths, so both gate edges track; strong down, weak up for break-before-make} 1220 -26 0 0 0.3 0.3 {}
 T {dummy gate loads} 1580 -80 0 0 0.4 0.4 {}
 T {pad the load to a whole number of driver units, in the unary cell's mix of} 1580 -50 0 0 0.3 0.3 {}
 T {gate and wire, which move apart over the corners} 1580 -26 0 0 0.3 0.3 {}
@@ -54,7 +55,7 @@ C {devices/iopin.sym} 200 90 0 0 {name=p6 lab=VDD_D}
 C {devices/iopin.sym} 200 120 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 640 120 0 0 {name=MP1
 L=0.15
-W=0.8
+W=1.6
 nf=1
 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -72,7 +73,7 @@ C {devices/lab_pin.sym} 660 180 0 1 {name=l3 lab=GPI}
 C {devices/lab_pin.sym} 710 120 0 1 {name=l4 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 300 0 0 {name=MN1
 L=0.15
-W=0.5
+W=1.0
 nf=1
 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,9 +109,9 @@ C {devices/lab_pin.sym} 1020 360 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 1070 300 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1360 120 0 0 {name=MP2
 L=0.15
-W=2.15
+W=0.8
 nf=1
-mult=5
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -126,9 +127,9 @@ C {devices/lab_pin.sym} 1380 180 0 1 {name=l15 lab=GN}
 C {devices/lab_pin.sym} 1430 120 0 1 {name=l16 lab=VDD_D}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 300 0 0 {name=MN2
 L=0.15
-W=2.2
+W=0.42
 nf=1
-mult=5
+mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -144,7 +145,7 @@ C {devices/lab_pin.sym} 1380 360 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1430 300 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 300 0 0 {name=MNL
 L=0.15
-W=3.33
+W=4.44
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,7 +163,7 @@ C {devices/lab_pin.sym} 1740 360 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1790 300 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 120 0 0 {name=MPM
 L=0.15
-W=7.27
+W=12.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -180,7 +181,7 @@ C {devices/lab_pin.sym} 2100 180 0 1 {name=l27 lab=VDDV}
 C {devices/lab_pin.sym} 2150 120 0 1 {name=l28 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 300 0 0 {name=MNM
 L=0.15
-W=5.45
+W=9.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

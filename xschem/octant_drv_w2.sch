@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {first inverter on the multiplexer node} 500 -80 0 0 0.4 0.4 {}
-T {1 x 0.8/0.5 um, one unit for each share of the load} 500 -50 0 0 0.3 0.3 {}
+T {1 x 1.6/1.0 um, one unit for each share of the load} 500 -50 0 0 0.3 0.3 {}
 T {dummy input load} 860 -80 0 0 0.4 0.4 {}
 T {4 more units' gates, so every weight puts 5 units on the multiplexer node} 860 -50 0 0 0.3 0.3 {}
 T {sleep clamp} 1220 -80 0 0 0.4 0.4 {}
 T {holds GPI low in sleep, so GN is high and every PMOS buffer output at VPA} 1220 -50 0 0 0.3 0.3 {}
 T {NMOS gate driver, skewed} 1580 -80 0 0 0.4 0.4 {}
-T {1 x 2.15/2.2 um: strong pull-down so GN falls ahead of gp, weak pull-up so it rises after} 1580 -50 0 0 0.3 0.3 {}
+T {3 x 0.8 um hvt, 8 x 0.42 um} 1580 -50 0 0 0.3 0.3 {}
+T {in the buffer's widths, so both gate edges track; strong down, weak up for break-before-make} 1580 -26 0 0 0.3 0.3 {}
 N 620 120 600 120 {lab=MUX}
 N 660 90 660 60 {lab=VDDV}
 N 660 150 660 180 {lab=GPI}
@@ -57,7 +58,7 @@ C {devices/iopin.sym} 200 90 0 0 {name=p6 lab=VDD_D}
 C {devices/iopin.sym} 200 120 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 640 120 0 0 {name=MP1
 L=0.15
-W=0.8
+W=1.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -75,7 +76,7 @@ C {devices/lab_pin.sym} 660 180 0 1 {name=l3 lab=GPI}
 C {devices/lab_pin.sym} 710 120 0 1 {name=l4 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 300 0 0 {name=MN1
 L=0.15
-W=0.5
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -93,7 +94,7 @@ C {devices/lab_pin.sym} 660 360 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 710 300 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=MPD
 L=0.15
-W=0.8
+W=1.6
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,7 +112,7 @@ C {devices/lab_pin.sym} 1020 180 0 1 {name=l11 lab=VDDV}
 C {devices/lab_pin.sym} 1070 120 0 1 {name=l12 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MND
 L=0.15
-W=0.5
+W=1.0
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -147,9 +148,9 @@ C {devices/lab_pin.sym} 1380 360 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1430 300 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1720 120 0 0 {name=MP2
 L=0.15
-W=2.15
+W=0.8
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -165,9 +166,9 @@ C {devices/lab_pin.sym} 1740 180 0 1 {name=l23 lab=GN}
 C {devices/lab_pin.sym} 1790 120 0 1 {name=l24 lab=VDD_D}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 300 0 0 {name=MN2
 L=0.15
-W=2.2
+W=0.42
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -183,7 +184,7 @@ C {devices/lab_pin.sym} 1740 360 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1790 300 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 120 0 0 {name=MPM
 L=0.15
-W=0.8
+W=1.02
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -201,7 +202,7 @@ C {devices/lab_pin.sym} 2100 180 0 1 {name=l31 lab=VDDV}
 C {devices/lab_pin.sym} 2150 120 0 1 {name=l32 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 300 0 0 {name=MNM
 L=0.15
-W=0.6
+W=0.76
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

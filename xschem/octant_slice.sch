@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {gate buffer on VPA} 500 -20 0 0 0.4 0.4 {}
-T {1.2/0.6 um switch the 5 um gate in about 50 ps, as fast as the NMOS gate path} 500 10 0 0 0.3 0.3 {}
+T {PMOS gate buffer on VPA} 500 -20 0 0 0.4 0.4 {}
+T {0.8 um hvt, 0.42 um: hvt because the input swings only to VDD_D; the NMOS gate driver uses these widths} 500 10 0 0 0.3 0.3 {}
 T {switch inverter, separate gates} 920 -20 0 0 0.4 0.4 {}
 T {2.4/5 um a unit, 648/1350 um over 270 units, about 2.7 ohm at ss_hot;} 920 10 0 0 0.3 0.3 {}
 T {hvt PMOS for 0.1 nA/um in sleep; MIM 4 x 4 um, 34 fF at tt, 40 fF at high cap} 920 34 0 0 0.3 0.3 {}
@@ -48,8 +48,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 710 120 0 1 {name=l1 lab=VPA}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l2 lab=VPA}
 C {sky130_fd_pr/nfet_01v8.sym} 640 240 0 0 {name=MNB
-L=0.3
-W=0.6
+L=0.15
+W=0.42
 nf=1
 mult=\{units\}
 ad="'int((nf+1)/2) * W/nf * 0.29'"
