@@ -78,7 +78,7 @@ save vdd_core vpa_core
 + xw16.mux xw16.gn_far xw16.xslice.gp i(vpa16)
 + @m.xw16.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw16.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw16.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw16.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-tran 5p 16.2n
+tran 5p 17.4n
 let vdd = v(vdd_core)
 let vpa = v(vpa_core)
 let mux1 = v(xw1.mux)
