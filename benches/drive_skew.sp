@@ -31,8 +31,8 @@ Rlo s_lo lo 50
 XMPL ph0 lo vdd_core vdd_core sky130_fd_pr__pfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041 sa=0 sb=0 sd=0 mult=1 m=1
 XMNL ph0 lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.121 nrs=0.121 sa=0 sb=0 sd=0 mult=1 m=1
 * the other 18 cells' taps on line 0, each loaded by its two gates' diffusion
-XMPT ph0_taps ph0 vddv vddv sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.121 nrs=0.121 sa=0 sb=0 sd=0 mult=18 m=18
-XMNT ph0_taps ph0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=18 m=18
+XMPT ph0_taps ph0 vddv vddv sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=18 m=18
+XMNT ph0_taps ph0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483 sa=0 sb=0 sd=0 mult=18 m=18
 Ctaps ph0_taps 0 36f
 * line wiring past 23 multiplexers, as in the array
 Cline ph0 0 60f
@@ -63,26 +63,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd_core vpa_core
-+ xw1.mux xw1.gn_far xw1.xslice.gp i(vpa1)
++ xw1.mux xw1.xslice.gn xw1.xslice.gp i(vpa1)
 + @m.xw1.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw1.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw1.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw1.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw2.mux xw2.gn_far xw2.xslice.gp i(vpa2)
++ xw2.mux xw2.xslice.gn xw2.xslice.gp i(vpa2)
 + @m.xw2.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw2.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw2.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw2.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw4.mux xw4.gn_far xw4.xslice.gp i(vpa4)
++ xw4.mux xw4.xslice.gn xw4.xslice.gp i(vpa4)
 + @m.xw4.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw4.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw4.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw4.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw8.mux xw8.gn_far xw8.xslice.gp i(vpa8)
++ xw8.mux xw8.xslice.gn xw8.xslice.gp i(vpa8)
 + @m.xw8.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw8.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw8.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw8.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw16.mux xw16.gn_far xw16.xslice.gp i(vpa16)
++ xw16.mux xw16.xslice.gn xw16.xslice.gp i(vpa16)
 + @m.xw16.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw16.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xw16.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw16.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
 tran 5p 17.4n
 let vdd = v(vdd_core)
 let vpa = v(vpa_core)
 let mux1 = v(xw1.mux)
-let gn1 = v(xw1.gn_far)
+let gn1 = v(xw1.xslice.gn)
 let gp1 = v(xw1.xslice.gp)
 let ipa1 = i(vpa1)
 let ips1 = @m.xw1.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
@@ -90,7 +90,7 @@ let ins1 = @m.xw1.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 let ipb1 = @m.xw1.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
 let inb1 = @m.xw1.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
 let mux2 = v(xw2.mux)
-let gn2 = v(xw2.gn_far)
+let gn2 = v(xw2.xslice.gn)
 let gp2 = v(xw2.xslice.gp)
 let ipa2 = i(vpa2)
 let ips2 = @m.xw2.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
@@ -98,7 +98,7 @@ let ins2 = @m.xw2.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 let ipb2 = @m.xw2.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
 let inb2 = @m.xw2.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
 let mux4 = v(xw4.mux)
-let gn4 = v(xw4.gn_far)
+let gn4 = v(xw4.xslice.gn)
 let gp4 = v(xw4.xslice.gp)
 let ipa4 = i(vpa4)
 let ips4 = @m.xw4.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
@@ -106,7 +106,7 @@ let ins4 = @m.xw4.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 let ipb4 = @m.xw4.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
 let inb4 = @m.xw4.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
 let mux8 = v(xw8.mux)
-let gn8 = v(xw8.gn_far)
+let gn8 = v(xw8.xslice.gn)
 let gp8 = v(xw8.xslice.gp)
 let ipa8 = i(vpa8)
 let ips8 = @m.xw8.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
@@ -114,7 +114,7 @@ let ins8 = @m.xw8.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
 let ipb8 = @m.xw8.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
 let inb8 = @m.xw8.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
 let mux16 = v(xw16.mux)
-let gn16 = v(xw16.gn_far)
+let gn16 = v(xw16.xslice.gn)
 let gp16 = v(xw16.xslice.gp)
 let ipa16 = i(vpa16)
 let ips16 = @m.xw16.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]

@@ -5,8 +5,7 @@ V {}
 S {}
 E {}
 T {taps} 500 -20 0 0 0.4 0.4 {}
-T {1.2/2.4 um: one tap a line in every cell, so each line carries 24 equal loads whatever the code;} 500 10 0 0 0.3 0.3 {}
-T {twice the minimum, because the multiplexer node carries five driver inputs} 500 34 0 0 0.3 0.3 {}
+T {0.6/1.2 um: one tap a line in every cell, so each line carries 24 equal loads whatever the code} 500 10 0 0 0.3 0.3 {}
 T {gate k passes the tap of line k} 500 520 0 0 0.4 0.4 {}
 T {0.84 um gates; the tap of line k restores the polarity after the driver's two inverters} 500 550 0 0 0.3 0.3 {}
 T {off cell pull-up} 3160 520 0 0 0.4 0.4 {}
@@ -157,7 +156,7 @@ C {devices/iopin.sym} 200 30 0 0 {name=p27 lab=VDDV}
 C {devices/iopin.sym} 200 60 0 0 {name=p28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 640 120 0 0 {name=MPT0
 L=0.15
-W=2.4
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,7 +172,7 @@ C {devices/lab_pin.sym} 710 120 0 1 {name=l1 lab=VDDV}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l2 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 240 0 0 {name=MNT0
 L=0.15
-W=1.2
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,7 +190,7 @@ C {devices/lab_pin.sym} 660 300 0 1 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 600 180 0 0 {name=l6 lab=PH0}
 C {sky130_fd_pr/pfet_01v8.sym} 960 120 0 0 {name=MPT1
 L=0.15
-W=2.4
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -207,7 +206,7 @@ C {devices/lab_pin.sym} 1030 120 0 1 {name=l7 lab=VDDV}
 C {devices/lab_pin.sym} 980 60 0 1 {name=l8 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 240 0 0 {name=MNT1
 L=0.15
-W=1.2
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -225,7 +224,7 @@ C {devices/lab_pin.sym} 980 300 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 920 180 0 0 {name=l12 lab=PH1}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 120 0 0 {name=MPT2
 L=0.15
-W=2.4
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,7 +240,7 @@ C {devices/lab_pin.sym} 1350 120 0 1 {name=l13 lab=VDDV}
 C {devices/lab_pin.sym} 1300 60 0 1 {name=l14 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 240 0 0 {name=MNT2
 L=0.15
-W=1.2
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -259,7 +258,7 @@ C {devices/lab_pin.sym} 1300 300 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 1240 180 0 0 {name=l18 lab=PH2}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 120 0 0 {name=MPT3
 L=0.15
-W=2.4
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -275,7 +274,7 @@ C {devices/lab_pin.sym} 1670 120 0 1 {name=l19 lab=VDDV}
 C {devices/lab_pin.sym} 1620 60 0 1 {name=l20 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 240 0 0 {name=MNT3
 L=0.15
-W=1.2
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -293,7 +292,7 @@ C {devices/lab_pin.sym} 1620 300 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1560 180 0 0 {name=l24 lab=PH3}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 120 0 0 {name=MPT4
 L=0.15
-W=2.4
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -309,7 +308,7 @@ C {devices/lab_pin.sym} 1990 120 0 1 {name=l25 lab=VDDV}
 C {devices/lab_pin.sym} 1940 60 0 1 {name=l26 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 240 0 0 {name=MNT4
 L=0.15
-W=1.2
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -327,7 +326,7 @@ C {devices/lab_pin.sym} 1940 300 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 1880 180 0 0 {name=l30 lab=PH4}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 120 0 0 {name=MPT5
 L=0.15
-W=2.4
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -343,7 +342,7 @@ C {devices/lab_pin.sym} 2310 120 0 1 {name=l31 lab=VDDV}
 C {devices/lab_pin.sym} 2260 60 0 1 {name=l32 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 240 0 0 {name=MNT5
 L=0.15
-W=1.2
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -361,7 +360,7 @@ C {devices/lab_pin.sym} 2260 300 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 2200 180 0 0 {name=l36 lab=PH5}
 C {sky130_fd_pr/pfet_01v8.sym} 2560 120 0 0 {name=MPT6
 L=0.15
-W=2.4
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -377,7 +376,7 @@ C {devices/lab_pin.sym} 2630 120 0 1 {name=l37 lab=VDDV}
 C {devices/lab_pin.sym} 2580 60 0 1 {name=l38 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 240 0 0 {name=MNT6
 L=0.15
-W=1.2
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -395,7 +394,7 @@ C {devices/lab_pin.sym} 2580 300 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 2520 180 0 0 {name=l42 lab=PH6}
 C {sky130_fd_pr/pfet_01v8.sym} 2880 120 0 0 {name=MPT7
 L=0.15
-W=2.4
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -411,7 +410,7 @@ C {devices/lab_pin.sym} 2950 120 0 1 {name=l43 lab=VDDV}
 C {devices/lab_pin.sym} 2900 60 0 1 {name=l44 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 240 0 0 {name=MNT7
 L=0.15
-W=1.2
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

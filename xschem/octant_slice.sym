@@ -7,24 +7,24 @@ template="name=x1 units=1"
 V {}
 S {}
 E {}
-L 4 -80 -40 80 -40 {}
-L 4 -80 40 80 40 {}
-L 4 -80 -40 -80 40 {}
-L 4 80 -40 80 40 {}
-L 4 -80 -20 -100 -20 {}
-T {GN} -75 -26 0 0 0.2 0.2 {}
-L 4 -80 0 -100 0 {}
-T {GPI} -75 -6 0 0 0.2 0.2 {}
-L 4 80 -20 100 -20 {}
-T {TOP} 75 -26 0 1 0.2 0.2 {}
-L 4 80 0 100 0 {}
-T {VPA} 75 -6 0 1 0.2 0.2 {}
-L 4 80 20 100 20 {}
-T {VSS} 75 14 0 1 0.2 0.2 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=GN dir=in}
-B 5 -102.5 -2.5 -97.5 2.5 {name=GPI dir=in}
-B 5 97.5 -22.5 102.5 -17.5 {name=TOP dir=inout}
-B 5 97.5 -2.5 102.5 2.5 {name=VPA dir=inout}
-B 5 97.5 17.5 102.5 22.5 {name=VSS dir=inout}
-T {@symname} -80 -70 0 0 0.3 0.3 {}
-T {@name} -80 -90 0 0 0.2 0.2 {}
+L 4 -100 -60 100 -60 {}
+L 4 -100 60 100 60 {}
+L 4 -100 -60 -100 60 {}
+L 4 100 -60 100 60 {}
+L 4 -100 -40 -120 -40 {}
+T {GPI} -95 -46 0 0 0.2 0.2 {}
+L 4 100 -40 120 -40 {}
+T {TOP} 95 -46 0 1 0.2 0.2 {}
+L 4 100 -20 120 -20 {}
+T {VDD_D} 95 -26 0 1 0.2 0.2 {}
+L 4 100 0 120 0 {}
+T {VPA} 95 -6 0 1 0.2 0.2 {}
+L 4 100 20 120 20 {}
+T {VSS} 95 14 0 1 0.2 0.2 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=GPI dir=in}
+B 5 117.5 -42.5 122.5 -37.5 {name=TOP dir=inout}
+B 5 117.5 -22.5 122.5 -17.5 {name=VDD_D dir=inout}
+B 5 117.5 -2.5 122.5 2.5 {name=VPA dir=inout}
+B 5 117.5 17.5 122.5 22.5 {name=VSS dir=inout}
+T {@symname} -100 -90 0 0 0.3 0.3 {}
+T {@name} -100 -110 0 0 0.2 0.2 {}
