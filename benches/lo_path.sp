@@ -29,15 +29,17 @@ Xdivider lo_i lo_ib lo_q lo_qb park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4
 Xdecap vddv 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=8 m=8
 
 * MEASURED CELL
-* Gate 6 passes the tap of line 2, the I master's QB, so mux0 follows line 6 and moves on LO_I rising.
+* Gate 2 passes the tap of line 2, the I master's QB, so mux0 follows line 6 and moves on LO_I rising.
 Vsel on 0 {vdd}
-Xmux0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 0 0 0 0 0 on 0 on on on on on on 0 on 0 mux0 vddv 0 octant_mux8
-Xdriver mux0 en_cell sleep gn gpi vddv vdd_core 0 octant_drv_w16
-Xslice gn gpi top vpa_core 0 octant_slice units=16
+Xmux0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 0 on 0 0 0 0 0 on on 0 on on on on on 0 mux0 vddv 0 octant_mux8
+Xdriver mux0 sleep gpi vddv 0 octant_drv_w16
+* GPI wiring of a 16-unit cell, as in octant_cell_w16
+Cgpi gpi 0 26.4f
+Rgpi gpi gpi_far 63.9
+Cgpi_far gpi_far 0 26.4f
+Xslice gpi_far top vdd_core vpa_core 0 octant_slice units=16
 * the cell's share of the array load, 16 of 270 units into 27.5 ohm
 Rtop top 0 464
-Cgn gn 0 29f
-Cgpi gpi 0 21f
 
 * the other 22 multiplexers load the lines as in the array, each passing line 0 into its own node
 Xmux1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 on 0 0 0 0 0 0 0 0 on on on on on on on 0 mux1 vddv 0 octant_mux8
@@ -98,9 +100,10 @@ Cline7 ph7 0 60f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux0 gn vdd_core vddlo xlo_supply.vf
+save lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux0 xslice.gn vdd_core vddlo xlo_supply.vf
 tran 20p 126n
 let mux = v(mux0)
+let gn = v(xslice.gn)
 let vdd = v(vdd_core)
 let vfilter = v(xlo_supply.vf)
 wrdata lo_path.txt lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux gn vdd vfilter vddlo
