@@ -9,6 +9,7 @@ pa_full: full code on line 0, output power, drain efficiency from VDD_PA and VDD
 .include ../build/xschem/octant_drv_w16.spice
 .include ../build/xschem/octant_slice.spice
 .include ../build/xschem/octant_enable.spice
+.include ../build/xschem/octant_lo_supply.spice
 .include ../spice/octant_divider.spice
 .include ../spice/octant_cell.spice
 .include ../spice/octant_array.spice
@@ -24,12 +25,16 @@ Rsupply_d s_vdd vdd_core 0.2
 Vsupply_pa s_vpa 0 {vdd_pa}
 Rsupply_pa s_vpa vpa_core 0.2
 
+* LO supply capacitor at its level in transmit (latch current through the 20 ohm filter), as after
+* a long transmission, so that its 24 ns settling stays out of the windows
+.ic v(xdut.xlo_supply.vf)={0.99*vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out vdd_core vpa_core i(vsupply_d) i(vsupply_pa)
-tran 20p 43.6n
+tran 20p 58.5n
 let vout = v(out)
 let ppa = -v(vpa_core)*i(vsupply_pa)
 let pdd = -v(vdd_core)*i(vsupply_d)

@@ -9,6 +9,7 @@ pa_function: eight codes in all sectors through the decoder at 27.12 MHz, worst 
 .include ../build/xschem/octant_drv_w16.spice
 .include ../build/xschem/octant_slice.spice
 .include ../build/xschem/octant_enable.spice
+.include ../build/xschem/octant_lo_supply.spice
 .include ../spice/octant_divider.spice
 .include ../spice/octant_cell.spice
 .include ../spice/octant_array.spice
@@ -28,14 +29,16 @@ Rsupply_pa s_vpa vpa_core 0.2
 Vclk clk 0 pulse(0 {vdd} {t_clk-30p} 60p 60p {tsym/2-60p} {tsym})
 Vrst rst_n 0 pwl(0 0 0.5n 0 0.56n {vdd})
 
+* LO supply capacitor at its level in transmit (latch current through the 20 ohm filter), as after
+* a long transmission, so that its 24 ns settling stays out of the windows
+.ic v(xdut.xlo_supply.vf)={0.99*vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out
-* d_cosim makes ngspice hold trtol at 1, so the 50 ps step limit is the only departure from the
-* default settings (Simulation notes, "Solver settings and windows").
-tran 20p 297n 0 50p
+tran 20p 297n
 let vout = v(out)
 wrdata wave.txt vout
 .endc

@@ -9,6 +9,7 @@ pa_phase: full code on each of the eight lines in turn, phase of the output
 .include ../build/xschem/octant_drv_w16.spice
 .include ../build/xschem/octant_slice.spice
 .include ../build/xschem/octant_enable.spice
+.include ../build/xschem/octant_lo_supply.spice
 .include ../spice/octant_divider.spice
 .include ../spice/octant_cell.spice
 .include ../spice/octant_array.spice
@@ -23,6 +24,10 @@ Vsupply_d s_vdd 0 {vdd}
 Rsupply_d s_vdd vdd_core 0.2
 Vsupply_pa s_vpa 0 {vdd_pa}
 Rsupply_pa s_vpa vpa_core 0.2
+
+* LO supply capacitor at its level in transmit (latch current through the 20 ohm filter), as after
+* a long transmission, so that its 24 ns settling stays out of the windows
+.ic v(xdut.xlo_supply.vf)={0.99*vdd}
 
 .control
 set num_threads=1

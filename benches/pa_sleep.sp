@@ -9,6 +9,7 @@ pa_sleep: EN low with the LO running and every transmission gate selected, curre
 .include ../build/xschem/octant_drv_w16.spice
 .include ../build/xschem/octant_slice.spice
 .include ../build/xschem/octant_enable.spice
+.include ../build/xschem/octant_lo_supply.spice
 .include ../spice/octant_divider.spice
 .include ../spice/octant_cell.spice
 .include ../spice/octant_array.spice
