@@ -128,7 +128,11 @@ cost) by hand arithmetic.
        of VDD_PA power. The other edge leaves up to 140 ps of dead time, in which the bottom plate
        overshot to 2.25 V at ff_split.
      - serious
-     - DRIVER_FIX_12
+     - Gate stages in each unit from the cell's GPI net. The GN stage on VDD_D is weak up and strong
+       down, the gp buffer on VDD_PA strong up (2.4 um hvt) and weak down, so the turning-off gate
+       leads on both edges, by 8.8 to 32 ps at the five corners. The make-side gap meets 20 ps except
+       at ff_split (59 ps), and the crowbar misses 2 % at ff_hot (2.09 %) and ff_split (3.47 %), so
+       the case stays open at those corners (signoff/pending).
      - drive_skew at every corner (rows drive_skew_ps, drive_lead_ps, drive_crowbar_pct); pa_full
        drain efficiency
    * - The lo_path latch figure was taken from the last LO edge of either sense, so it wrapped at
@@ -140,7 +144,9 @@ cost) by hand arithmetic.
    * - The PMOS gate buffer's pfet_01v8 sits on VDD_PA with its gate swinging only to VDD_D. At
        ff_split it conducts 66 uA per 16-unit slice while its input is high, about 1.1 mW.
      - moderate
-     - DRIVER_FIX_14
+     - The buffer's pull-up is pfet_01v8_hvt, which cut the leak at ff_split from 66 to about 24 uA
+       per 16-unit cell while GPI is high. It still conducts, so the case stays open. The next step
+       is an input level-shifted into the VDD_PA domain with fast edges.
      - drive_skew crowbar at ff_split; pa_full and pa_sleep at ff_split
    * - A decoupling capacitor behind the LO header discharges in sleep and recharges through
        20 ohm at every wake, so the ramp and not the release sets the pairs' order.
@@ -179,3 +185,58 @@ cost) by hand arithmetic.
      - The measurement fails unless the last three carrier periods agree with the three before
        them within 0.1 dB.
      - tests/test_post.py (a wake with a 60 ns tail that would read 47 ns must fail); row wake_ns
+
+Third round: the cell path, slice and LO supply as built
+--------------------------------------------------------
+
+The drivers, slice and LO supply changed the plan beyond its named steps, so one more reviewer, who
+had only the specification and a summary of the changed plan, read it and ran short decks of a
+unit slice and a header on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The summary did not say which rail the driver's inverter sits on. On VDD_D, in sleep the
+       multiplexer nodes fall with VDDV and every driver's PMOS fights its GPI clamp, about 11 mA
+       over 23 cells at ff, 85 C, 1.98 V, with the switch PMOS turned on.
+     - serious
+     - None needed in the design: the inverter sits on VDDV behind the sleep header, so in sleep it
+       has no supply and the clamp holds a floating GPI. The summary was corrected.
+     - pa_sleep at ff_hot (row sleep_ua) and ff_split (row sleep_split_ua), every gate selected
+   * - With the gp buffer's pull-up as given in the summary (one 0.8 um hvt device), gp rises 15 to
+       74 ps after GN, so the switch overlaps on the bottom plate's falling edge, 2.2 to 3.4 fC
+       against a 2 % budget of 1.1 to 1.4 fC. With VDD_D at 1.98 V and VDD_PA at 1.62 V the skew
+       reaches 122 ps at ss, -40 C.
+     - moderate
+     - The design's pull-up is three such devices (2.4 um), strong up and weak down as the summary
+       intended, and drive_skew shows the turning-off gate leading by 8.8 to 32 ps at the five
+       corners. The crossing with VDD_D above VDD_PA overlaps by 28.6 ps on the 1-unit cell's
+       rising edge and stays open, with a level-shifted path in the VDD_PA domain as the next step.
+     - drive_skew at every corner (rows drive_lead_ps, drive_skew_ps, drive_crowbar_pct); the
+       crossing tt_dd_above_pa in make crossings (signoff/pending)
+   * - The LO filter's 24 to 33 ns time constant turns the latches' 0.65 mA start into a 13 mV step
+       on VDDLO, larger than the filtered ripple, so a ripple run must wait about 100 ns before its
+       window, and early windows read up to 0.6 dB low.
+     - moderate
+     - The steady-state benches start the filter capacitor at its transmit level by .ic, and
+       pa_ripple measures one ripple period from 40 ns, within 0.05 dB of windows from 60 to
+       120 ns at ss_cold (Simulation notes, "Solver settings and windows").
+     - pa_ripple at every corner; pa_full vdd_d_mw at tt
+   * - The filter's attenuation at 21.696 MHz is 10.7 dB at typical values, not 12 dB, with
+       20.0 ohm and 1.20 nF (wRC = 3.27). At res and cap low and -40 C it is 8.2 dB.
+     - minor
+     - The figure in the plan's summary was corrected. lo_path measures the VDDLO ripple itself
+       (5.8 mV at tt, 4.8 mV at ss_cold, 7.6 mV at ss, -40 C with res and cap low).
+     - lo_path (vddlo_ripple_mv); the crossing ss_cold_rc_low in make crossings
+   * - The enable network still makes en_cell, which no cell uses, and the 4-unit driver's three
+       dummy units cannot split evenly between driving and bare gates.
+     - minor
+     - The 4-unit driver's three dummy units are one driving a dummy node and two bare gates, which
+       drive_skew covers. en_cell is left in the enable network for now and drives only the
+       array's unused port (signoff/pending).
+     - drive_skew spread at every corner covers the 4-unit load
