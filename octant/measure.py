@@ -272,3 +272,74 @@ def crossing_delays(t, a, b, level_a, level_b, edge_a="rise", edge_b="both", aft
     if after is not None:
         starts = starts[starts >= after]
     return delays_to_next(starts, crossings(t, b, level_b, edge_b))
+
+
+# PHASE ORDER
+
+def _cycle_edges(rises, anchor, period, tolerance):
+    """The rising edge of each line in the carrier period that starts at anchor on line 0, or None.
+
+    Line k must rise exactly once in the period centred on anchor + k/8 period, within tolerance
+    of that time."""
+    found = []
+    for line, edges in enumerate(rises):
+        target = anchor + line * period / len(rises)
+        near = edges[(edges >= target - period / 2) & (edges < target + period / 2)]
+        if len(near) != 1 or abs(near[0] - target) > tolerance:
+            return None
+        found.append(near[0])
+    return found
+
+
+def order_time(t, lines, level, period, tolerance_deg, release, confirm=2):
+    """Time from release until the lines rise in order, line k k/8 of a period after line 0, and stay so.
+
+    The order counts from the last edge of the first good period after which every period up to
+    the end of the record is good, and it must hold for at least confirm periods."""
+    if len(lines) < 2:
+        raise MeasureError(f"phase order needs at least two lines, got {len(lines)}")
+    tolerance = tolerance_deg / 360 * period
+    rises = [crossings(t, v, level, "rise") for v in lines]
+    anchors = rises[0][rises[0] >= release]
+    anchors = anchors[anchors <= t[-1] - period * (1 - 1 / len(lines)) - tolerance]
+    if len(anchors) < confirm:
+        raise MeasureError(f"line 0 rises {len(anchors)} time(s) after {release:.6g} s with room for "
+                           f"the other lines, needs {confirm}")
+    if t[-1] - anchors[-1] > 2 * period:
+        raise MeasureError(f"line 0 stops rising {t[-1] - anchors[-1]:.3g} s before the end of the record")
+
+    cycles = [_cycle_edges(rises, anchor, period, tolerance) for anchor in anchors]
+    good = [cycle is not None for cycle in cycles]
+    for index in range(1, len(anchors)):
+        if abs(anchors[index] - anchors[index - 1] - period) > tolerance:
+            good[index - 1] = False
+    settled = len(good)
+    while settled > 0 and good[settled - 1]:
+        settled -= 1
+    if len(good) - settled < confirm:
+        raise MeasureError(f"lines not in order over the last {confirm} periods of the record")
+    return max(cycles[settled]) - release
+
+
+def half_period_margins(t, clock, level, clock_edge, signals):
+    """Margins of signal edges inside the half clock period that the last clock_edge before them opens.
+
+    signals is a list of (wave, edge) pairs, each of which must cross level exactly once. Returns the
+    time from the opening clock edge to the first signal edge and from the last signal edge to the
+    closing clock edge, which is negative when a signal changes after the half period closes."""
+    changes = []
+    for wave, edge in signals:
+        found = crossings(t, wave, level, edge)
+        if len(found) != 1:
+            raise MeasureError(f"a signal has {len(found)} {edge} crossing(s), expected one")
+        changes.append(found[0])
+    opposite = "rise" if clock_edge == "fall" else "fall"
+    opens = crossings(t, clock, level, clock_edge)
+    opens = opens[opens <= min(changes)]
+    if len(opens) == 0:
+        raise MeasureError(f"no {clock_edge} clock edge before the first signal edge at {min(changes):.6g} s")
+    closes = crossings(t, clock, level, opposite)
+    closes = closes[closes > opens[-1]]
+    if len(closes) == 0:
+        raise MeasureError(f"no {opposite} clock edge after {opens[-1]:.6g} s")
+    return min(changes) - opens[-1], closes[0] - max(changes)

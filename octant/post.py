@@ -26,6 +26,7 @@ WAKE_RISE_DB = 20.0
 BINARY_ONLY_CODE = (0, 30, 20)  # full, amplitude, phase
 BINARY_ONLY_LIMIT = 0.10
 LO_PATH_STEP = 20e-3        # VDD_D offset of each lo_path run, V
+START_CONFIRM_PERIODS = 2
 
 
 class BenchFailure(Exception):
@@ -278,6 +279,53 @@ def lo_path(args):
     }
 
 
+# DIVIDER START
+
+def start_run(name, vdd, release, park):
+    columns = ["lo_i", "lo_q", "park_i", "parkb_i", "park_q", "parkb_q"] + [f"ph{line}" for line in range(8)]
+    wave = load(name, columns)
+    t = wave["time"]
+    lines = [wave[f"ph{line}"] for line in range(8)]
+    try:
+        start = measure.order_time(t, lines, vdd / 2, 1 / FC, ORDER_TOLERANCE_DEG, release,
+                                   START_CONFIRM_PERIODS)
+    except MeasureError as error:
+        raise BenchFailure(f"{name}: lines never in the right order ({error})") from None
+    if not park:
+        return start, []
+
+    # both park signals of a pair inside one opaque half period of its master
+    margins = []
+    for pair, clock in (("i", "lo_i"), ("q", "lo_q")):
+        early, late = measure.half_period_margins(
+            t, wave[clock], vdd / 2, "fall",
+            [(wave[f"park_{pair}"], "fall"), (wave[f"parkb_{pair}"], "rise")])
+        if early <= 0 or late <= 0:
+            raise BenchFailure(f"{name}: PARK and PARKB of the {pair.upper()} pair change outside one opaque "
+                               f"half period ({1e12 * early:.0f} ps after it opens, {1e12 * late:.0f} ps "
+                               f"before it closes)")
+        margins.append((early, late))
+    return start, margins
+
+
+def divider_start(args):
+    if len(args.en) != 4:
+        raise BenchFailure(f"--en needs four EN times, got {len(args.en)}")
+    figures = {}
+    runs = [(f"stuck{case}", 0.0, False) for case in range(args.stuck)]
+    runs += [(f"wake{case}", t_en, True) for case, t_en in enumerate(args.en)]
+    margins = []
+    for name, release, park in runs:
+        start, run_margins = start_run(f"{name}.txt", args.vdd, release, park)
+        figures[f"start_ns_{name}"] = 1e9 * start
+        margins += run_margins
+
+    figures = {"start_ns": max(figures.values()), **figures}
+    figures["park_early_ps"] = 1e12 * min(early for early, _ in margins)
+    figures["park_late_ps"] = 1e12 * min(late for _, late in margins)
+    return figures
+
+
 # COMMAND LINE
 
 def time_list(text):
@@ -334,6 +382,12 @@ def parser():
     bench.add_argument("--vdd", type=float, required=True)
     bench.add_argument("--start", type=float, required=True)
     bench.set_defaults(run=lo_path)
+
+    bench = benches.add_parser("divider_start")
+    bench.add_argument("--vdd", type=float, required=True)
+    bench.add_argument("--stuck", type=int, default=8)
+    bench.add_argument("--en", type=time_list, required=True)
+    bench.set_defaults(run=divider_start)
 
     return top
 

@@ -6,12 +6,17 @@
 * I PAIR
 * the latches run from their own LO supply VDDLO, the taps from the main virtual rail
 * master passes on LO_I high, slave on LO_I low; slave gives lines 0 and 4, master 6 and 2
-Xim PH4 PH0 LO_I LO_IB PARK_I PARKB_I PH6 PH2 VDDLO VSS octant_latch
-Xis PH6 PH2 LO_IB LO_I PARK_I PARKB_I PH0 PH4 VDDLO VSS octant_latch
+* Only the masters are parked. A slave copies its parked master, so a release needs only the
+* master's PARK and PARKB inside its opaque half period.
+* Each latch takes its tie-break from the lines of the other pair that equal its own outputs while
+* it holds (line 6 with 7, 0 with 1, 7 with 0, 1 with 2). A latch left with both outputs at one
+* level then settles into the order of the other pair, and every line carries one tie-break load.
+Xim PH4 PH0 LO_I LO_IB PARK_I PARKB_I PH7 PH3 PH6 PH2 VDDLO VSS octant_latch
+Xis PH6 PH2 LO_IB LO_I VSS VDDLO PH1 PH5 PH0 PH4 VDDLO VSS octant_latch
 
 * Q PAIR
-Xqm PH5 PH1 LO_Q LO_QB PARK_Q PARKB_Q PH7 PH3 VDDLO VSS octant_latch
-Xqs PH7 PH3 LO_QB LO_Q PARK_Q PARKB_Q PH1 PH5 VDDLO VSS octant_latch
+Xqm PH5 PH1 LO_Q LO_QB PARK_Q PARKB_Q PH0 PH4 PH7 PH3 VDDLO VSS octant_latch
+Xqs PH7 PH3 LO_QB LO_Q VSS VDDLO PH2 PH6 PH1 PH5 VDDLO VSS octant_latch
 
 * LINE TAPS
 * one tap a line, as in every cell; the tap of line 6 (I master) feeds the Q release
