@@ -1,0 +1,239 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from octant import measure, post
+from octant.measure import MeasureError
+
+P = 1 / post.FC  # carrier period
+VDD = 1.8
+EN = [3e-9, 3.288072e-9, 3.576143e-9, 3.864215e-9]
+EN_ARG = ",".join(f"{t_en:.6e}" for t_en in EN)
+STOP_STUCK = 12e-9
+STOP_WAKE = 22e-9
+
+
+def grid(stop, step=8e-12, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.3, 1.7, int(1.2 * stop / step) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[: np.searchsorted(t, stop) + 1]
+
+
+def square(t, first_rise, period):
+    return VDD / 2 * (1 + np.tanh(8 * np.sin(2 * math.pi * (t - first_rise) / period)))
+
+
+def line_waves(t, anchor, shifts=None, order=range(8)):
+    """Eight lines at 0 until just before anchor, then line k rising k/8 period after line 0."""
+    shifts = shifts or {}
+    waves = {}
+    for position, line in enumerate(order):
+        wave = square(t, anchor + position * P / 8 + shifts.get(line, 0.0), P)
+        wave[t < anchor - 20e-12] = 0.0
+        waves[f"ph{line}"] = wave
+    return waves
+
+
+def step(t, at, rising):
+    wave = VDD / 2 * (1 + np.tanh((t - at) / 10e-12))
+    return wave if rising else VDD - wave
+
+
+def run_wave(folder, name, stop, anchor, park=None, **lines):
+    t = grid(stop)
+    columns = {"time": t, "lo_i": square(t, 0.0, P / 2), "lo_q": square(t, P / 8, P / 2)}
+    park = park or {}
+    for pair, default in (("i", 2), ("q", 4)):
+        opens = (default + 0.5) * P / 2 + (P / 8 if pair == "q" else 0.0)  # an LO falling edge
+        early, late = park.get(pair, (100e-12, 200e-12))
+        columns[f"park_{pair}"] = step(t, opens + early, rising=False)
+        columns[f"parkb_{pair}"] = step(t, opens + late, rising=True)
+    columns.update(line_waves(t, anchor, **lines))
+    names = list(columns)
+    header = " " + "".join(f"{name:<16}" for name in names)
+    np.savetxt(folder / name, np.column_stack([columns[name] for name in names]), fmt="% .8e",
+               header=header, comments="")
+
+
+def write_all(folder, stuck_anchor=None, wake_anchor=None, skip=(), **faults):
+    """Twelve runs whose line 0 starts at the given anchors. Returns the expected start of each."""
+    expected = {}
+    for case in range(8):
+        anchor = (stuck_anchor or {}).get(case, 2 * P)
+        name = f"stuck{case}"
+        if name not in skip:
+            run_wave(folder, f"{name}.txt", STOP_STUCK, anchor, **faults.get(name, {}))
+        expected[name] = anchor + 7 * P / 8
+    for case, t_en in enumerate(EN):
+        anchor = (wake_anchor or {}).get(case, t_en + 4 * P)
+        name = f"wake{case}"
+        if name not in skip:
+            run_wave(folder, f"{name}.txt", STOP_WAKE, anchor, **faults.get(name, {}))
+        expected[name] = anchor + 7 * P / 8 - t_en
+    return expected
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def call(*extra):
+        code = post.main(["divider_start", "--vdd", str(VDD), "--en", EN_ARG, *extra])
+        out, err = capsys.readouterr()
+        figures = {}
+        for line in out.splitlines():
+            match = re.fullmatch(r"(\w+) = (\S+)", line)
+            assert match, f"stray output line {line!r}"
+            figures[match[1]] = float(match[2])
+        return code, figures, err
+
+    return call
+
+
+def assert_fails(result, message):
+    code, figures, err = result
+    assert code != 0
+    assert figures == {}
+    assert re.search(message, err), err
+
+
+# ORDER TIME
+
+def test_order_time_known_start():
+    t = grid(12e-9)
+    waves = line_waves(t, 1.7e-9)
+    start = measure.order_time(t, [waves[f"ph{line}"] for line in range(8)], VDD / 2, P, 20, 0.5e-9)
+    assert start == pytest.approx(1.7e-9 + 7 * P / 8 - 0.5e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("degrees, good", [(15, True), (25, False), (-25, False)])
+def test_order_time_tolerance(degrees, good):
+    t = grid(12e-9)
+    waves = line_waves(t, 1.7e-9, shifts={3: degrees / 360 * P})
+    lines = [waves[f"ph{line}"] for line in range(8)]
+    if good:
+        assert measure.order_time(t, lines, VDD / 2, P, 20, 0.0) == pytest.approx(1.7e-9 + 7 * P / 8, abs=2e-12)
+    else:
+        with pytest.raises(MeasureError, match="not in order"):
+            measure.order_time(t, lines, VDD / 2, P, 20, 0.0)
+
+
+def test_order_time_counts_from_the_last_bad_period():
+    t = grid(12e-9)
+    waves = line_waves(t, 1.7e-9)
+    late = line_waves(t, 1.7e-9 + P)["ph5"]
+    waves["ph5"] = np.where(t < 1.7e-9 + P, 0.0, late)  # line 5 misses the first period
+    start = measure.order_time(t, [waves[f"ph{line}"] for line in range(8)], VDD / 2, P, 20, 0.0)
+    assert start == pytest.approx(1.7e-9 + P + 7 * P / 8, abs=2e-12)
+
+
+def test_order_time_fails_when_lines_stop():
+    t = grid(12e-9)
+    waves = line_waves(t, 1.7e-9)
+    for wave in waves.values():
+        wave[t > 6e-9] = 0.0
+    with pytest.raises(MeasureError, match="stops rising"):
+        measure.order_time(t, [waves[f"ph{line}"] for line in range(8)], VDD / 2, P, 20, 0.0)
+
+
+def test_order_time_fails_on_short_record():
+    t = grid(3e-9)
+    waves = line_waves(t, 1.7e-9)
+    with pytest.raises(MeasureError, match="needs 2"):
+        measure.order_time(t, [waves[f"ph{line}"] for line in range(8)], VDD / 2, P, 20, 0.0)
+
+
+# HALF PERIOD MARGINS
+
+def test_half_period_margins_known():
+    t = grid(4e-9)
+    clock = square(t, 0.0, P / 2)
+    falls = P / 4 + P / 2  # second falling edge
+    early, late = measure.half_period_margins(
+        t, clock, VDD / 2, "fall", [(step(t, falls + 60e-12, False), "fall"), (step(t, falls + 150e-12, True), "rise")])
+    assert early == pytest.approx(60e-12, abs=1e-12)
+    assert late == pytest.approx(P / 4 - 150e-12, abs=1e-12)
+
+
+def test_half_period_margins_go_negative_past_the_half_period():
+    t = grid(4e-9)
+    clock = square(t, 0.0, P / 2)
+    falls = P / 4 + P / 2
+    early, late = measure.half_period_margins(
+        t, clock, VDD / 2, "fall", [(step(t, falls + 60e-12, False), "fall"), (step(t, falls + 700e-12, True), "rise")])
+    assert early == pytest.approx(60e-12, abs=1e-12)
+    assert late == pytest.approx(P / 4 - 700e-12, abs=1e-12)
+    assert late < 0
+
+
+def test_half_period_margins_need_one_edge():
+    t = grid(4e-9)
+    clock = square(t, 0.0, P / 2)
+    with pytest.raises(MeasureError, match="0 fall crossing"):
+        measure.half_period_margins(t, clock, VDD / 2, "fall", [(np.zeros_like(t), "fall")])
+
+
+# BENCH
+
+def test_divider_start(tmp_path, run):
+    expected = write_all(tmp_path, stuck_anchor={5: 3 * P}, wake_anchor={2: EN[2] + 5 * P})
+    code, figures, err = run()
+    assert code == 0, err
+    for name, start in expected.items():
+        assert figures[f"start_ns_{name}"] == pytest.approx(1e9 * start, abs=2e-3)
+    assert figures["start_ns"] == pytest.approx(1e9 * expected["wake2"], abs=2e-3)
+    assert figures["park_early_ps"] == pytest.approx(100, abs=1)
+    assert figures["park_late_ps"] == pytest.approx(1e12 * P / 4 - 200, abs=1)
+
+
+def test_divider_start_worst_from_a_stuck_case(tmp_path, run):
+    expected = write_all(tmp_path, stuck_anchor={6: 3.2 * P}, wake_anchor={case: EN[case] + 2 * P for case in range(4)})
+    code, figures, err = run()
+    assert code == 0, err
+    assert expected["stuck6"] > max(value for name, value in expected.items() if name != "stuck6")
+    assert figures["start_ns"] == pytest.approx(1e9 * expected["stuck6"], abs=2e-3)
+
+
+@pytest.mark.parametrize("faulty, pair, early, late", [("wake1", "i", 40e-12, 300e-12), ("wake3", "q", 120e-12, 500e-12)])
+def test_divider_start_park_margins_take_the_worst(tmp_path, run, faulty, pair, early, late):
+    write_all(tmp_path, **{faulty: {"park": {pair: (early, late)}}})
+    code, figures, err = run()
+    assert code == 0, err
+    assert figures["park_early_ps"] == pytest.approx(min(100, 1e12 * early), abs=1)
+    assert figures["park_late_ps"] == pytest.approx(1e12 * (P / 4 - max(200e-12, late)), abs=1)
+
+
+def test_divider_start_fails_when_park_misses_the_half_period(tmp_path, run):
+    write_all(tmp_path, wake0={"park": {"q": (100e-12, 650e-12)}})
+    assert_fails(run(), "outside one opaque half period")
+
+
+def test_divider_start_fails_on_q_pair_half_a_period_off(tmp_path, run):
+    write_all(tmp_path, stuck4={"shifts": {line: P / 2 for line in (1, 3, 5, 7)}})
+    assert_fails(run(), r"stuck4.txt: lines never in the right order")
+
+
+def test_divider_start_fails_on_swapped_lines(tmp_path, run):
+    write_all(tmp_path, wake2={"order": [0, 7, 2, 3, 4, 5, 6, 1]})
+    assert_fails(run(), r"wake2.txt: lines never in the right order")
+
+
+def test_divider_start_fails_on_missing_run(tmp_path, run):
+    write_all(tmp_path, skip={"stuck3"})
+    assert_fails(run(), "stuck3.txt: no such wave file")
+
+
+def test_divider_start_fails_on_missing_column(tmp_path, run):
+    write_all(tmp_path)
+    text = (tmp_path / "wake0.txt").read_text().replace("parkb_q", "parkb_x", 1)
+    (tmp_path / "wake0.txt").write_text(text)
+    assert_fails(run(), "missing column")
+
+
+def test_divider_start_needs_four_en_times(tmp_path, run):
+    write_all(tmp_path)
+    code = post.main(["divider_start", "--vdd", str(VDD), "--en", "3e-9,3.3e-9"])
+    assert code != 0
