@@ -10,8 +10,7 @@ divider_start: enable network and divider alone, started from each stuck latch a
 * INITIAL STATE
 * Line levels l0 to l7 and the release flops. The lines start from the parked state, which is
 * also the running state just before LO_I rises at 0, with one latch overridden in the stuck cases.
-* A stuck I pair is one just released (s1 to s5), with s6 and the Q pair still to follow. A stuck
-* Q pair is released with every flop set.
+* Every release flop is set in the stuck cases, so both pairs run from the start.
 .param l0=0 l1=0 l2=1 l3=1 l4=1 l5=1 l6=0 l7=0 rel_i=0 rel_q=0
 .ic v(ph0)={l0*vdd} v(ph1)={l1*vdd} v(ph2)={l2*vdd} v(ph3)={l3*vdd} v(ph4)={l4*vdd} v(ph5)={l5*vdd} v(ph6)={l6*vdd} v(ph7)={l7*vdd}
 + v(xenable.s1_a)={(1-rel_i)*vdd} v(xenable.s1_b)={rel_i*vdd}
@@ -93,7 +92,7 @@ alterparam l5=1
 alterparam l6=1
 alterparam l7=0
 alterparam rel_i=1
-alterparam rel_q=0
+alterparam rel_q=1
 reset
 alter @ven[pwl] = [ 0 $&vdd_control 1 $&vdd_control ]
 tran 10p 12n
@@ -124,7 +123,7 @@ alterparam l5=1
 alterparam l6=0
 alterparam l7=0
 alterparam rel_i=1
-alterparam rel_q=0
+alterparam rel_q=1
 reset
 alter @ven[pwl] = [ 0 $&vdd_control 1 $&vdd_control ]
 tran 10p 12n
@@ -155,7 +154,7 @@ alterparam l5=1
 alterparam l6=0
 alterparam l7=0
 alterparam rel_i=1
-alterparam rel_q=0
+alterparam rel_q=1
 reset
 alter @ven[pwl] = [ 0 $&vdd_control 1 $&vdd_control ]
 tran 10p 12n
@@ -186,7 +185,7 @@ alterparam l5=1
 alterparam l6=0
 alterparam l7=0
 alterparam rel_i=1
-alterparam rel_q=0
+alterparam rel_q=1
 reset
 alter @ven[pwl] = [ 0 $&vdd_control 1 $&vdd_control ]
 tran 10p 12n

@@ -276,49 +276,39 @@ def crossing_delays(t, a, b, level_a, level_b, edge_a="rise", edge_b="both", aft
 
 # PHASE ORDER
 
-def _cycle_edges(rises, anchor, period, tolerance):
-    """The rising edge of each line in the carrier period that starts at anchor on line 0, or None.
-
-    Line k must rise exactly once in the period centred on anchor + k/8 period, within tolerance
-    of that time."""
-    found = []
-    for line, edges in enumerate(rises):
-        target = anchor + line * period / len(rises)
-        near = edges[(edges >= target - period / 2) & (edges < target + period / 2)]
-        if len(near) != 1 or abs(near[0] - target) > tolerance:
-            return None
-        found.append(near[0])
-    return found
-
-
 def order_time(t, lines, level, period, tolerance_deg, release, confirm=2):
-    """Time from release until the lines rise in order, line k k/8 of a period after line 0, and stay so.
+    """Time from release until every line rises in order and stays so.
 
-    The order counts from the last edge of the first good period after which every period up to
-    the end of the record is good, and it must hold for at least confirm periods."""
+    Line k must rise k/len(lines) of a period after line 0, within tolerance, once a period. The
+    grid is set by the last rising edge of line 0. Each line joins at the edge from which all its
+    rising edges to the end of the record lie on the grid a period apart, and it must rise at least
+    confirm times from there. The order holds from the latest join."""
     if len(lines) < 2:
         raise MeasureError(f"phase order needs at least two lines, got {len(lines)}")
     tolerance = tolerance_deg / 360 * period
     rises = [crossings(t, v, level, "rise") for v in lines]
-    anchors = rises[0][rises[0] >= release]
-    anchors = anchors[anchors <= t[-1] - period * (1 - 1 / len(lines)) - tolerance]
-    if len(anchors) < confirm:
-        raise MeasureError(f"line 0 rises {len(anchors)} time(s) after {release:.6g} s with room for "
-                           f"the other lines, needs {confirm}")
-    if t[-1] - anchors[-1] > 2 * period:
-        raise MeasureError(f"line 0 stops rising {t[-1] - anchors[-1]:.3g} s before the end of the record")
+    rises = [edges[edges >= release] for edges in rises]
+    if len(rises[0]) == 0:
+        raise MeasureError(f"line 0 never rises after {release:.6g} s")
+    reference = rises[0][-1]
 
-    cycles = [_cycle_edges(rises, anchor, period, tolerance) for anchor in anchors]
-    good = [cycle is not None for cycle in cycles]
-    for index in range(1, len(anchors)):
-        if abs(anchors[index] - anchors[index - 1] - period) > tolerance:
-            good[index - 1] = False
-    settled = len(good)
-    while settled > 0 and good[settled - 1]:
-        settled -= 1
-    if len(good) - settled < confirm:
-        raise MeasureError(f"lines not in order over the last {confirm} periods of the record")
-    return max(cycles[settled]) - release
+    joins = []
+    for line, edges in enumerate(rises):
+        if len(edges) == 0 or t[-1] - edges[-1] > period + tolerance:
+            raise MeasureError(f"line {line} stops rising before the end of the record")
+        offset = (edges - reference) / period - line / len(lines)
+        on_grid = np.abs(offset - np.round(offset)) * period <= tolerance
+        spaced = np.abs(np.diff(edges) - period) <= tolerance
+        first = len(edges) - 1
+        if not on_grid[first]:
+            raise MeasureError(f"line {line} is not in order at the end of the record "
+                               f"({360 * (offset[first] - round(offset[first])):+.0f} deg)")
+        while first > 0 and on_grid[first - 1] and spaced[first - 1]:
+            first -= 1
+        if len(edges) - first < confirm:
+            raise MeasureError(f"line {line} in order for only {len(edges) - first} period(s), needs {confirm}")
+        joins.append(edges[first])
+    return max(joins) - release
 
 
 def half_period_margins(t, clock, level, clock_edge, signals):

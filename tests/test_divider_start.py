@@ -121,13 +121,22 @@ def test_order_time_tolerance(degrees, good):
             measure.order_time(t, lines, VDD / 2, P, 20, 0.0)
 
 
-def test_order_time_counts_from_the_last_bad_period():
+def test_order_time_counts_from_the_last_line_to_join():
     t = grid(12e-9)
     waves = line_waves(t, 1.7e-9)
     late = line_waves(t, 1.7e-9 + P)["ph5"]
     waves["ph5"] = np.where(t < 1.7e-9 + P, 0.0, late)  # line 5 misses the first period
     start = measure.order_time(t, [waves[f"ph{line}"] for line in range(8)], VDD / 2, P, 20, 0.0)
-    assert start == pytest.approx(1.7e-9 + P + 7 * P / 8, abs=2e-12)
+    assert start == pytest.approx(1.7e-9 + P + 5 * P / 8, abs=2e-12)
+
+
+def test_order_time_skips_a_glitch():
+    t = grid(12e-9)
+    waves = line_waves(t, 1.7e-9)
+    glitch = (t > 1.7e-9 + 3 * P + P / 16) & (t < 1.7e-9 + 3 * P + P / 8)
+    waves["ph2"] = np.where(glitch, VDD, waves["ph2"])  # an extra rising edge on line 2
+    start = measure.order_time(t, [waves[f"ph{line}"] for line in range(8)], VDD / 2, P, 20, 0.0)
+    assert start == pytest.approx(1.7e-9 + 3 * P + 2 * P / 8, abs=2e-12)
 
 
 def test_order_time_fails_when_lines_stop():
@@ -135,12 +144,12 @@ def test_order_time_fails_when_lines_stop():
     waves = line_waves(t, 1.7e-9)
     for wave in waves.values():
         wave[t > 6e-9] = 0.0
-    with pytest.raises(MeasureError, match="stops rising"):
+    with pytest.raises(MeasureError, match="line 0 stops rising"):
         measure.order_time(t, [waves[f"ph{line}"] for line in range(8)], VDD / 2, P, 20, 0.0)
 
 
 def test_order_time_fails_on_short_record():
-    t = grid(3e-9)
+    t = grid(4.1e-9)
     waves = line_waves(t, 1.7e-9)
     with pytest.raises(MeasureError, match="needs 2"):
         measure.order_time(t, [waves[f"ph{line}"] for line in range(8)], VDD / 2, P, 20, 0.0)

@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {park head and tail, shared by both groups} 500 -20 0 0 0.4 0.4 {}
+T {park head and tail of the transparent group} 500 -20 0 0 0.4 0.4 {}
 T {24 and 10 um, so a third device in each stack costs little speed} 500 10 0 0 0.3 0.3 {}
 T {transparent group, CK high} 1160 -20 0 0 0.4 0.4 {}
 T {12/4 um inverters behind 16/6 um clock devices drive a line of} 1160 10 0 0 0.3 0.3 {}
 T {24 taps and 60 fF of wire in about 100 ps at tt} 1160 34 0 0 0.3 0.3 {}
-T {hold group, CK low} 1900 -20 0 0 0.4 0.4 {}
-T {clocked devices as large as the transparent group's, so the keepers settle a line in one hold phase} 1900 10 0 0 0.3 0.3 {}
+T {hold group, CK low, on the rails} 1900 -20 0 0 0.4 0.4 {}
+T {Outside the park head and tail, which a parked latch does not need here because the keepers agree with the park force.} 1900 10 0 0 0.3 0.3 {}
 T {park force, Q low and QB high} 2640 -20 0 0 0.4 0.4 {}
 T {1 um, holds the parked state once head and tail are off} 2640 10 0 0 0.3 0.3 {}
 T {tie-break, Q follows not TB and QB not T while holding, but only where that agrees with the keepers} 1900 580 0 0 0.4 0.4 {}
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 1640 420 0 1 {name=l25 lab=t1}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l26 lab=D}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 120 0 0 {name=MPC2
 L=0.15
-W=12
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -257,10 +257,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2110 120 0 1 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 2060 60 0 1 {name=l28 lab=hh}
+C {devices/lab_pin.sym} 2060 60 0 1 {name=l28 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 240 0 0 {name=MP3
 L=0.15
-W=3
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 2110 240 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 2060 180 0 1 {name=l30 lab=h2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 360 0 0 {name=MN3
 L=0.15
-W=1.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 2110 360 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2060 300 0 1 {name=l32 lab=Q}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 480 0 0 {name=MNC2
 L=0.15
-W=6
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -306,13 +306,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2110 480 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 2060 420 0 1 {name=l34 lab=t2}
-C {devices/lab_pin.sym} 2060 540 0 1 {name=l35 lab=tt}
+C {devices/lab_pin.sym} 2060 540 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 2020 120 0 0 {name=l36 lab=CK}
 C {devices/lab_pin.sym} 2000 300 0 0 {name=l37 lab=QB}
 C {devices/lab_pin.sym} 2020 480 0 0 {name=l38 lab=CKB}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 240 0 0 {name=MP4
 L=0.15
-W=3
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 2430 240 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 2380 180 0 1 {name=l40 lab=h2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 360 0 0 {name=MN4
 L=0.15
-W=1.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -382,7 +382,7 @@ C {devices/lab_pin.sym} 3120 540 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 3080 480 0 0 {name=l52 lab=PARK}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 660 0 0 {name=MP6a
 L=0.15
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -400,7 +400,7 @@ C {devices/lab_pin.sym} 2060 720 0 1 {name=l10003 lab=n6p}
 C {devices/lab_pin.sym} 2020 660 0 0 {name=l10004 lab=TB}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 900 0 0 {name=MP6b
 L=0.15
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 2060 960 0 1 {name=l10007 lab=Q}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l10008 lab=QB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 1140 0 0 {name=MN6a
 L=0.15
-W=1.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} 2060 1200 0 1 {name=l10011 lab=Q}
 C {devices/lab_pin.sym} 2020 1140 0 0 {name=l10012 lab=QB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 1380 0 0 {name=MN6b
 L=0.15
-W=1.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -454,7 +454,7 @@ C {devices/lab_pin.sym} 2060 1440 0 1 {name=l10015 lab=n6n}
 C {devices/lab_pin.sym} 2020 1380 0 0 {name=l10016 lab=TB}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 660 0 0 {name=MP7a
 L=0.15
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -472,7 +472,7 @@ C {devices/lab_pin.sym} 2380 720 0 1 {name=l10019 lab=n7p}
 C {devices/lab_pin.sym} 2340 660 0 0 {name=l10020 lab=T}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 900 0 0 {name=MP7b
 L=0.15
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 2380 960 0 1 {name=l10023 lab=QB}
 C {devices/lab_pin.sym} 2340 900 0 0 {name=l10024 lab=Q}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 1140 0 0 {name=MN7a
 L=0.15
-W=1.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -508,7 +508,7 @@ C {devices/lab_pin.sym} 2380 1200 0 1 {name=l10027 lab=QB}
 C {devices/lab_pin.sym} 2340 1140 0 0 {name=l10028 lab=Q}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 1380 0 0 {name=MN7b
 L=0.15
-W=1.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
