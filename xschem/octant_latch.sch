@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {park head and tail of the transparent group} 500 -20 0 0 0.4 0.4 {}
-T {24 and 10 um, so a third device in each stack costs little speed} 500 10 0 0 0.3 0.3 {}
+T {32 and 10 um, so a third device in each stack costs little speed} 500 10 0 0 0.3 0.3 {}
 T {transparent group, CK high} 1160 -20 0 0 0.4 0.4 {}
-T {12/4 um inverters behind 16/6 um clock devices drive a line of} 1160 10 0 0 0.3 0.3 {}
-T {24 taps and 60 fF of wire in about 100 ps at tt} 1160 34 0 0 0.3 0.3 {}
+T {12/4 um inverters behind 24/6 um clock devices drive a line of} 1160 10 0 0 0.3 0.3 {}
+T {24 taps and 60 fF of wire in 330 ps at ss_cold with VDDLO 20 mV low} 1160 34 0 0 0.3 0.3 {}
 T {hold group, CK low, on the rails} 1900 -20 0 0 0.4 0.4 {}
 T {Outside the park head and tail, which a parked latch does not need here because the keepers agree with the park force.} 1900 10 0 0 0.3 0.3 {}
 T {park force, Q low and QB high} 2640 -20 0 0 0.4 0.4 {}
@@ -106,7 +106,7 @@ C {devices/iopin.sym} 200 60 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} 200 90 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 640 120 0 0 {name=MPP
 L=0.15
-W=24
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 660 540 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l8 lab=PARKB}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 120 0 0 {name=MPC1
 L=0.15
-W=16
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
