@@ -356,3 +356,64 @@ def overlap_charge(t, first, second, t0, t1):
     _, b = _window(t, second, t0, t1)
     common = np.clip(np.minimum(a, b), 0, None)
     return float(np.sum(np.diff(times) * (common[:-1] + common[1:]) / 2))
+
+
+# PHASE ORDER
+
+def order_time(t, lines, level, period, tolerance_deg, release, confirm=2):
+    """Time from release until every line rises in order and stays so.
+
+    Line k must rise k/len(lines) of a period after line 0, within tolerance, once a period. The
+    grid is set by the last rising edge of line 0. Each line joins at the edge from which all its
+    rising edges to the end of the record lie on the grid a period apart, and it must rise at least
+    confirm times from there. The order holds from the latest join."""
+    if len(lines) < 2:
+        raise MeasureError(f"phase order needs at least two lines, got {len(lines)}")
+    tolerance = tolerance_deg / 360 * period
+    rises = [crossings(t, v, level, "rise") for v in lines]
+    rises = [edges[edges >= release] for edges in rises]
+    if len(rises[0]) == 0:
+        raise MeasureError(f"line 0 never rises after {release:.6g} s")
+    reference = rises[0][-1]
+
+    joins = []
+    for line, edges in enumerate(rises):
+        if len(edges) == 0 or t[-1] - edges[-1] > period + tolerance:
+            raise MeasureError(f"line {line} stops rising before the end of the record")
+        offset = (edges - reference) / period - line / len(lines)
+        on_grid = np.abs(offset - np.round(offset)) * period <= tolerance
+        spaced = np.abs(np.diff(edges) - period) <= tolerance
+        first = len(edges) - 1
+        if not on_grid[first]:
+            raise MeasureError(f"line {line} is not in order at the end of the record "
+                               f"({360 * (offset[first] - round(offset[first])):+.0f} deg)")
+        while first > 0 and on_grid[first - 1] and spaced[first - 1]:
+            first -= 1
+        if len(edges) - first < confirm:
+            raise MeasureError(f"line {line} in order for only {len(edges) - first} period(s), needs {confirm}")
+        joins.append(edges[first])
+    return max(joins) - release
+
+
+def half_period_margins(t, clock, level, clock_edge, signals):
+    """Margins of signal edges inside the half clock period that the last clock_edge before them opens.
+
+    signals is a list of (wave, edge) pairs, each of which must cross level exactly once. Returns the
+    time from the opening clock edge to the first signal edge and from the last signal edge to the
+    closing clock edge, which is negative when a signal changes after the half period closes."""
+    changes = []
+    for wave, edge in signals:
+        found = crossings(t, wave, level, edge)
+        if len(found) != 1:
+            raise MeasureError(f"a signal has {len(found)} {edge} crossing(s), expected one")
+        changes.append(found[0])
+    opposite = "rise" if clock_edge == "fall" else "fall"
+    opens = crossings(t, clock, level, clock_edge)
+    opens = opens[opens <= min(changes)]
+    if len(opens) == 0:
+        raise MeasureError(f"no {clock_edge} clock edge before the first signal edge at {min(changes):.6g} s")
+    closes = crossings(t, clock, level, opposite)
+    closes = closes[closes > opens[-1]]
+    if len(closes) == 0:
+        raise MeasureError(f"no {opposite} clock edge after {opens[-1]:.6g} s")
+    return min(changes) - opens[-1], closes[0] - max(changes)
