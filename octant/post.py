@@ -408,13 +408,20 @@ def start_run(name, vdd, release, park):
     wave = load(name, columns)
     t = wave["time"]
     lines = [wave[f"ph{line}"] for line in range(8)]
+
+    # A start from sleep is timed from the I pair's release, the fall of PARK_I, not from EN.
+    if park:
+        falls = measure.crossings(t, wave["park_i"], vdd / 2, "fall")
+        if len(falls) != 1:
+            raise BenchFailure(f"{name}: PARK_I falls {len(falls)} times, the I pair needs exactly one release")
+        release = float(falls[0])
     try:
         start = measure.order_time(t, lines, vdd / 2, 1 / FC, ORDER_TOLERANCE_DEG, release,
                                    START_CONFIRM_PERIODS)
     except MeasureError as error:
         raise BenchFailure(f"{name}: lines never in the right order ({error})") from None
     if not park:
-        return start, []
+        return start, release, []
 
     # both park signals of a pair inside one opaque half period of its master
     margins = []
@@ -427,7 +434,7 @@ def start_run(name, vdd, release, park):
                                f"half period ({1e12 * early:.0f} ps after it opens, {1e12 * late:.0f} ps "
                                f"before it closes)")
         margins.append((early, late))
-    return start, margins
+    return start, release, margins
 
 
 def divider_start(args):
@@ -437,12 +444,15 @@ def divider_start(args):
     runs = [(f"stuck{case}", 0.0, False) for case in range(args.stuck)]
     runs += [(f"wake{case}", t_en, True) for case, t_en in enumerate(args.en)]
     margins = []
-    for name, release, park in runs:
-        start, run_margins = start_run(f"{name}.txt", args.vdd, release, park)
+    from_en = {}
+    for name, t_en, park in runs:
+        start, release, run_margins = start_run(f"{name}.txt", args.vdd, t_en, park)
         figures[f"start_ns_{name}"] = 1e9 * start
+        if park:
+            from_en[f"en_to_order_ns_{name}"] = 1e9 * (release + start - t_en)
         margins += run_margins
 
-    figures = {"start_ns": max(figures.values()), **figures}
+    figures = {"start_ns": max(figures.values()), **figures, **from_en}
     figures["park_early_ps"] = 1e12 * min(early for early, _ in margins)
     figures["park_late_ps"] = 1e12 * min(late for _, late in margins)
     return figures

@@ -13,6 +13,7 @@ EN = [3e-9, 3.288072e-9, 3.576143e-9, 3.864215e-9]
 EN_ARG = ",".join(f"{t_en:.6e}" for t_en in EN)
 STOP_STUCK = 12e-9
 STOP_WAKE = 22e-9
+RELEASE_I = 2.5 * P / 2 + 100e-12  # default fall of PARK_I in run_wave
 
 
 def grid(stop, step=8e-12, seed=3):
@@ -72,7 +73,8 @@ def write_all(folder, stuck_anchor=None, wake_anchor=None, skip=(), **faults):
         name = f"wake{case}"
         if name not in skip:
             run_wave(folder, f"{name}.txt", STOP_WAKE, anchor, **faults.get(name, {}))
-        expected[name] = anchor + 7 * P / 8 - t_en
+        expected[name] = anchor + 7 * P / 8 - RELEASE_I
+        expected[f"en_{name}"] = anchor + 7 * P / 8 - t_en
     return expected
 
 
@@ -192,7 +194,10 @@ def test_divider_start(tmp_path, run):
     code, figures, err = run()
     assert code == 0, err
     for name, start in expected.items():
-        assert figures[f"start_ns_{name}"] == pytest.approx(1e9 * start, abs=2e-3)
+        if name.startswith("en_"):
+            assert figures[f"en_to_order_ns_{name[3:]}"] == pytest.approx(1e9 * start, abs=2e-3)
+        else:
+            assert figures[f"start_ns_{name}"] == pytest.approx(1e9 * start, abs=2e-3)
     assert figures["start_ns"] == pytest.approx(1e9 * expected["wake2"], abs=2e-3)
     assert figures["park_early_ps"] == pytest.approx(100, abs=1)
     assert figures["park_late_ps"] == pytest.approx(1e12 * P / 4 - 200, abs=1)
@@ -202,7 +207,7 @@ def test_divider_start_worst_from_a_stuck_case(tmp_path, run):
     expected = write_all(tmp_path, stuck_anchor={6: 3.2 * P}, wake_anchor={case: EN[case] + 2 * P for case in range(4)})
     code, figures, err = run()
     assert code == 0, err
-    assert expected["stuck6"] > max(value for name, value in expected.items() if name != "stuck6")
+    assert expected["stuck6"] > max(value for name, value in expected.items() if name not in ("stuck6",) and not name.startswith("en_"))
     assert figures["start_ns"] == pytest.approx(1e9 * expected["stuck6"], abs=2e-3)
 
 
@@ -240,6 +245,18 @@ def test_divider_start_fails_on_missing_column(tmp_path, run):
     text = (tmp_path / "wake0.txt").read_text().replace("parkb_q", "parkb_x", 1)
     (tmp_path / "wake0.txt").write_text(text)
     assert_fails(run(), "missing column")
+
+
+def test_divider_start_fails_when_the_i_pair_is_never_released(tmp_path, run):
+    write_all(tmp_path)
+    lines = (tmp_path / "wake1.txt").read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("park_i")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = f"{VDD:.8e}"
+    (tmp_path / "wake1.txt").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    assert_fails(run(), "wake1.txt: PARK_I falls 0 times")
 
 
 def test_divider_start_needs_four_en_times(tmp_path, run):

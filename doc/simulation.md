@@ -1,0 +1,43 @@
+# Simulation notes
+
+Every deck runs on ngspice's default settings (Sparse 1.3, trtol 7, a maximum step equal to the
+deck's tstep of 20 ps, or 5 ps in drive_skew) on one thread. Faster settings were tried bench by
+bench against these defaults, and a setting is adopted only where every figure of that bench at
+every corner stays within these distances of the default's, with no crash: output power 0.02 dB,
+drain efficiency 0.5 point, VDD_D power 1 %, phase 0.01 degree, sideband 0.2 dB, wake 0.2 ns,
+sleep current 2 %, vector error 0.1 point. None passed, so none is adopted. The time saved in CI
+comes from windows trimmed to what each measurement needs.
+
+## Solver settings and windows
+
+The comparisons below were run on the first cut's circuit (the tree of commit 880ad37, whose
+netlists differ from the first landing only by the name of the latches' supply port), except where
+a row names a later commit. "Hand run" means the run.sp that `signoff sim` wrote for that bench and
+corner, edited only as the row says and run as `ngspice -b run.sp`.
+
+| Bench, corner | Setting | Against the default | Verdict |
+|---|---|---|---|
+| pa_phase, tt, mismatch sample 3 (hand runs) | `.options klu trtol=20`, 50 ps maximum step | worst error 0.1749 against 0.1752 deg, but line 2 moved from 89.889 to 90.023 deg and line 6 by 0.100 deg | not adopted |
+| pa_phase, tt, mismatch sample 3 (hand runs) | trtol 20 and a 50 ps maximum step, without KLU | the same figures as with KLU | not adopted |
+| pa_function, tt (hand runs) | 50 ps maximum step | worst 2.2877 against 2.2996 %, every symbol within 0.015 point, 5 % fewer time points and 13 % less CPU time | not adopted: compared at tt only, and the gain is small |
+| pa_function, tt (hand runs) | `set xtrtol=7` (ngspice otherwise holds trtol at 1 with d_cosim in the deck) | worst 2.3246 %, symbol 6 moved by 0.082 point, 25 % fewer time points | not adopted: compared at tt only |
+| pa_function, tt (hand runs) | `set xtrtol=7` and a 50 ps maximum step | the groups-only symbol read 10 % off its own amplitude, so the bench gave no figure | not adopted |
+
+The earlier whole run with KLU, trtol 20 and a 50 ps step on every deck (Tool notes for
+echelon-octant, "Simulation speed") already moved drain efficiency by 0.67 point, the sideband at
+ff_hot by 2.2 dB, wake at ss_hot by 0.57 ns and sleep current by a third, and crashed pa_function
+at ff_split.
+
+Windows:
+
+| Bench | Window before | Window now | Evidence |
+|---|---|---|---|
+| pa_ripple | two ripple periods from 25 ns, 117.2 ns record | one ripple period from 40 ns, 86.2 ns record | On the first cut, one period from 20 ns gave the sideband of two periods from 25 ns within 0.006 dB at all five corners (`signoff sim` of pa_ripple at each corner of commit 8fcb2f0, with the sidebands taken from the same waveforms; the two-period figures equal the first landing's to 0.01 dB). With the LO supply in, its 24 ns settling after the latches start moved early windows by up to 0.6 dB, so the filter capacitor now starts at its transmit level (below). At ss_cold (commit 0901da0, hand run extended to 170 ns) one period from 40 ns read -33.54 dBc against -33.51, -33.59, -33.52 and -33.56 dBc from 60, 80, 100 and 120 ns. |
+| pa_full | 8 carrier periods from 25 ns, 43.6 ns record | 8 periods from 40 ns, 58.5 ns record | The window moved later, not shorter. At tt (commit 0901da0, hand run extended to 150 ns) VDD_D power from 25 ns read 8.96 mW against 9.47 mW at 120 ns without the initial condition, 9.36 mW with it, and 9.41 mW from 40 ns with it (0.6 % low). Output power and drain efficiency moved by under 0.001 dB and 0.003 point. |
+| pa_phase | eight lines, 10 ns settling and two periods each, 133 ns | unchanged | A schedule that returned to each line from its neighbour with 4 ns of settling (88 ns record) read 0.371 deg at tt against 0.034 deg, because each change of line excites the output network differently (hand run, first cut). The network's envelope time constant, about 1.4 ns, needs the 10 ns. |
+| pa_function | eight symbols at 27.12 MHz, 297 ns | unchanged | Eight sectors at the symbol rate leave nothing to trim. |
+
+The steady-state benches (pa_full, pa_phase, pa_ripple, pa_function, pa_backoff) start the LO
+supply's capacitor at 0.99 VDD_D by `.ic`, the level that the latches' current holds it at in
+transmit (about 18 mV under VDD_D at tt), as after a long transmission. pa_wake, pa_sleep and
+divider_start start it from sleep, as on silicon.
