@@ -2,6 +2,7 @@ divider_start: enable network and divider alone, started from each stuck latch a
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/octant_latch.spice
 .include ../build/xschem/octant_enable.spice
+.include ../build/xschem/octant_lo_supply.spice
 .include ../spice/octant_divider.spice
 .include stimulus.inc
 .param vdd=1.8 vdd_pa=1.8 t_en=3n
@@ -24,9 +25,9 @@ divider_start: enable network and divider alone, started from each stuck latch a
 Vsupply_d s_vdd 0 {vdd}
 Rsupply_d s_vdd vdd_core 0.2
 
-* the LO supply cell is not placed yet, so the latches run from VDD_D itself
 Xenable en lo_i lo_ib lo_qb qmtap park_i parkb_i park_q parkb_q en_cell sleep vddv vdd_core 0 octant_enable
-Xdivider lo_i lo_ib lo_q lo_qb park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 qmtap vdd_core vddv 0
+Xlo_supply vdd_core sleep vddlo 0 octant_lo_supply
+Xdivider lo_i lo_ib lo_q lo_qb park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 qmtap vddlo vddv 0
 + octant_divider
 
 * LINE LOADS

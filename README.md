@@ -11,27 +11,30 @@ lumped model with a Q of 20.
 ```
  LO_I LO_IB LO_Q LO_QB (867.84 MHz)
         |
-   I pair, Q pair (master-slave) --> PH[7:0], 24 taps on every line
-        ^ park, ordered release              |
-        |                                    v  every cell: 8 taps -> mux8 -> NAND2, inverter -+-> N gates (VDD_D)
-   EN --- enable: header, clamps, release ---^                                                +-> P buffers (VDD_PA)
-                                                SEL, SEL_N, OFF from octant_decoder           N slices: switch + MIM unit
-                                                                                              -> RF_TOP -> L (Q 20) -> L-match -> 50 ohm
+   I pair, Q pair (master-slave, on VDDLO) --> PH[7:0], 24 taps on every line
+        ^ park, ordered release                    |
+        |                                          v  every cell: 8 taps -> mux8 -> inverter (GPI) --> N slices
+   EN --- enable: header, clamps, release ---------^                                  GN stage (VDD_D), gp buffer (VDD_PA),
+   VDD_D -- 20 ohm -- 1.2 nF -- hvt header -- VDDLO    SEL, SEL_N, OFF from octant_decoder     switch + MIM unit
+                                                                                       -> RF_TOP -> L (Q 20) -> L-match -> 50 ohm
 ```
 
 ## Blocks
 
 | Block | Source | Function |
 |---|---|---|
-| octant_latch | xschem | static differential latch, park to Q low |
-| octant_divider | spice | I pair on LO_I, Q pair on LO_Q, one tap per line |
-| octant_mux8 | xschem | eight taps, eight transmission gates, off pull-down |
-| octant_drv_wN | xschem | NAND2 with en_cell, inverter, sleep clamp, NMOS gate driver, N = 1, 2, 4, 8, 16 |
-| octant_slice | xschem | cap_mim_m3_1 unit, split-gate switch, PMOS gate buffer on VDD_PA (parameter units) |
-| octant_enable | xschem | hvt header, release flip-flops on LO_I and LO_Q, park, en_cell, sleep |
+| octant_latch | xschem | static differential latch, park to Q low, tie-break from the other pair's lines while it holds |
+| octant_divider | spice | I pair on LO_I, Q pair on LO_Q, masters parked, one tap per line |
+| octant_lo_supply | xschem | the latches' supply: 20 ohm poly, 1.2 nF of stacked MIM ahead of a 2000 um hvt header |
+| octant_mux8 | xschem | eight taps, eight transmission gates (gate k passes the tap of line k), off pull-up |
+| octant_drv_wN | xschem | inverter on the multiplexer node in whole driver units with dummies and a GPI pad, sleep clamp, N = 1, 2, 4, 8, 16 |
+| octant_slice | xschem | cap_mim_m3_1 unit, NMOS gate stage on VDD_D and PMOS gate buffer on VDD_PA from GPI, split-gate switch (parameter units) |
+| octant_enable | xschem | hvt header, release flip-flops on LO_I and LO_Q, park, sleep |
 | octant_cell, octant_array, octant_top | spice | 15 cells of 16 units, groups A and B of 1, 2, 4, 8 |
 | octant_decoder | SystemVerilog | amplitude and phase codes to registered cell selections |
 
+The drivers start on the multiplexer node, so en_cell is off the LO path. Before the release the
+phase lines are parked, and in sleep every GPI is clamped low, which grounds every bottom plate.
 In the netlists the switch supply VDD_PA is the node VPA (Design failures, "Switch supply lost in the signoff deck").
 
 ## Results
@@ -72,18 +75,21 @@ Every bench is a plain ngspice deck in benches/ that includes the leaf netlists,
 above them, the output network and the stimulus, and writes its waveforms for `octant.post`. The LO
 comes through 50 ohm with 60 ps edges, the supplies through 0.2 ohm, EN and the selects through
 2 kohm (a kit flip-flop's output). A window settles for 10 ns after any change and then spans
-whole carrier periods.
+whole carrier periods. The steady-state benches start the LO supply's capacitor at its transmit
+level, so that its 24 ns settling stays out of their windows (Simulation notes).
 
 | Bench | Measures |
 |---|---|
 | pa_full | output power, drain efficiency from VDD_PA and VDD_D power at full code on line 0 |
 | pa_phase | full code on each line in turn, worst error from 45 degree steps |
-| pa_ripple | worst carrier sideband with 20 mV at 21.696 MHz on VDD_D, over two ripple periods |
+| pa_ripple | worst carrier sideband with 20 mV at 21.696 MHz on VDD_D, over one ripple period from 40 ns |
 | pa_wake | EN at four offsets across an LO period, time to an envelope within 1 dB of its final value, failing on a wrong phase order |
 | pa_sleep | both supply currents in sleep with the LO running and every transmission gate selected |
 | pa_function | eight codes in all sectors through the decoder RTL in d_cosim at 27.12 MHz, worst vector error after one complex gain |
 | pa_backoff | drain efficiency at 22.5 degrees over that at 0 degrees, amplitude 255 |
-| lo_path | divider, taps, multiplexer and driver alone at ss_cold, delay change with VDD_D and the latch delay |
+| lo_path | divider, LO supply, taps, one multiplexer, driver and 16-unit slice at ss_cold under the 21.696 MHz ripple: delay modulation of the path and of each segment, VDDLO, and each latch's delay from the LO edge that caused it |
+| divider_start | enable network and divider alone, started from each latch stuck with both outputs at one level and from sleep with EN at four offsets: time from the release to the right order of the eight lines, and the park margins |
+| drive_skew | one cell of each weight fed from one phase line: delay spread between weights, NMOS to PMOS gate lead and gap on both edges, crowbar charge |
 | decoder_bench, decoder_reset | the decoder RTL in Icarus over every code against the Python mapping, and unknown outputs after reset |
 
 ## Using it
@@ -99,4 +105,6 @@ On a fresh machine:
 | `make setup all` | checks the tools, installs the Python packages, netlists the schematics and builds the bench inputs |
 | `make check` | the tests: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`.ci/run` runs both.
+`.ci/run` runs both. Two longer sweeps run outside CI and write their records under results/:
+`make mismatch` (pa_phase over 50 fixed seeds) and `make crossings` (each block's shortest bench at
+the crossed corners in crossings/).

@@ -33,9 +33,13 @@ flip-flop, then PARK and PARKB one after the other) takes 900 ps from the LO edg
 after the master latch has turned transparent. The master then drives one output while the other
 is still held, and the pair can be left in a state with both outputs at one level.
 
-Not fixed yet. The release has to finish inside the half LO period in which the master is opaque:
-PARK and PARKB from the flip-flop's two storage nodes at once, a faster clock gate, and a Q release
-sample with more setup margin. The rows that this moves stand in signoff/pending until then.
+Fix: the last release flip-flop of each pair is clocked from the LO pins themselves, and its slave
+node is PARK, with PARKB one inverter after it, so both change inside the master's opaque half
+period (margins at ss_cold of 61 ps after it opens and 356 ps before it closes, divider_start).
+A fifth flip-flop on LO_I gates the Q release, because the Q sample otherwise caught a still-settling
+I master at ss_cold, and the Q sample path was widened for setup. Only the masters are parked. With
+this, pa_phase at ss_cold gave 0.349 deg and pa_wake at ss_cold 13.62 ns on the divider alone
+(commit 09ab160).
 
 ## I pair did not start at ss_cold with VDD_D low
 The lo_path bench at ss_cold with VDD_D at 1.60 V found no edge on the NMOS gate: the I master's
@@ -44,9 +48,32 @@ normally. A run of the enable network and divider alone at ss_cold showed the sa
 release, with both outputs of a latch at one level. The differential latch has no way out of that
 state once it is there, because its weak keepers only hold it.
 
-Not fixed yet. It is the same release hazard as above made worse by the latch's margin at the
-slow corner, so both are taken together: a release that completes in the opaque half period, and
-keepers strong enough to resolve a latch left at one level.
+Fix: each latch takes a tie-break from the other pair's lines while it holds. Two stacks (6 um
+pfet, 3 um nfet_01v8_lvt) drive an output only toward the level that the other pair's lines call
+for, so they never oppose a complementary state, and with both outputs at one level exactly one
+side is driven. The keepers and the clocked hold devices run on the rails, not through the park
+head. ngspice has no noise to break such a tie, and on silicon noise would not break it in time.
+
+| Attempt | Change | Result (divider_start, hand runs unless a commit is named) |
+|---|---|---|
+| 1 | tie-break as single inverters, 0.84/0.42 um, keepers 3/1.5 um, hold clocks through the park head | at tt the I slave stuck with both outputs low, lines at 1.2 to 1.4 V from fighting |
+| 2 | the same inverters at 1.5/0.75 um | at ss_cold two stuck cases not ordered within 10 ns |
+| 3 | clocks 12/6 um, keepers 4/2 um, tie-break 2/1 um | at ss_cold the Q slave toggled in sleep, since the tie-break beat its keeper |
+| 4 | conditional stacks 3/1.5 um with keepers 3/1.5 um (commit 739c429) | ss_cold start 12.93 ns with stuck cases up to 6.43 ns, ss_hot no figure (I slave both low never ordered) |
+| 5 | keepers 1/0.5 um, stacks 4/2 um | stuck cases 2 to 5 failed at ss_hot and ss_cold |
+| 6 | keepers 2/1 um, stacks 6/3 um, clocks 16/8 um, hold group on the rails (commit 02a73c7) | every stuck case ordered at every corner, worst 4.44 ns at ss_cold |
+| 7 | attempt 6 with VDDLO 20 mV low at ss_cold, then the park head and clock device widened (commit fbb86cd) | latch 390 ps, then 329 ps against the 400 ps budget |
+
+## Start from sleep takes 5 to 7.5 ns from the release
+divider_start holds the time from a release to the right order of all eight lines to 5 ns. Every
+stuck case meets it at every corner (worst 4.38 ns at ss_cold), but a start from sleep does not:
+5.05 ns at tt and 7.46 ns at ss_cold, timed from the fall of PARK_I (commit of this entry). The
+ordered release is the cause. The Q pair is released from a sample of the I master, one LO period
+after a fifth flip-flop, so the Q lines join about two LO periods after the I pair starts, and a
+full ordered set of edges needs about two more. From EN the order is right after 9.9 ns at tt and
+12.3 ns at ss_cold, inside the 50 ns wake, and pa_wake at ss_cold gives 9.15 ns. The row stays in
+signoff/pending. A shorter release chain would depart from the architecture's ordered release and
+needs a design review first.
 
 ## LO path still moves 0.78 ps/mV at ss_cold
 The ripple row failed at ss_cold (-28.6 dBc) because the LO path moved with VDD_D. The reworked
@@ -102,3 +129,22 @@ is high (66 uA in the first cut). At the crossing with VDD_D at 1.98 V and VDD_P
 small change around attempt 8 (buffer pull-down doubled, buffer pull-up at two units, a larger
 first inverter, more dummies as inverters, NMOS-only pads) moved one corner past a limit. The next
 step for both split supplies is a level-shifted path in the VDD_PA domain with fast input edges.
+
+## Groups-only code off at ss_hot
+pa_function carries amplitude 30 at 22.5 degrees into a sector, which only the two binary groups
+can make, and fails when that vector misses by 10 % of its own amplitude. At ss_hot it missed.
+
+| Attempt | Change | Groups-only vector at ss_hot | Run |
+|---|---|---|---|
+| 1 | first cut | 19 % of its own amplitude, 10.6 degrees late | first landing's full run |
+| 2 | drivers of every weight with one delay (spread 6.3 ps at ss_hot) | 17 %, 9.6 degrees late | `signoff sim` of pa_function at ss_hot, commit 6612969 |
+| 3 | the switch NMOS narrowed from 2.4 to 1.1 um, so that it matches the hvt PMOS's resistance (a hand run of attempt 2's deck) | AMPM_ATTEMPT_3 | hand run |
+
+Attempt 2 showed that the weight skew was not the cause. The phase error follows amplitude at every
+code: against the one fitted gain, the codes of amplitude 255 sit 2.3 degrees early, 160 sits 2.4
+to 4.0 degrees late, 90 sits 5.6 degrees late and 30 sits 9.6 degrees late. The first cut shows the
+same pattern at tt, at half the size (+1.1 to -5.4 degrees). The worst vector error at ss_hot is
+4.4 % of full scale, inside the 8 % row, so only the groups-only check fails. The suspected cause is
+the switch's on-resistance. An on cell alternates between its PMOS and NMOS while an off cell
+holds its bottom plate through the NMOS, so the array's source resistance moves with code, and the
+L-match's series arm turns that into phase.
