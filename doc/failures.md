@@ -67,11 +67,12 @@ head. ngspice has no noise to break such a tie, and on silicon noise would not b
 ## Start from sleep takes 5 to 7.5 ns from the release
 divider_start holds the time from a release to the right order of all eight lines to 5 ns. Every
 stuck case meets it at every corner (worst 4.38 ns at ss_cold), but a start from sleep does not:
-5.05 ns at tt and 7.46 ns at ss_cold, timed from the fall of PARK_I (commit of this entry). The
+5.05 ns at tt and 7.46 ns at ss_cold, timed from the fall of PARK_I (`signoff sim` of divider_start
+at every corner, commit 9d4a604). The
 ordered release is the cause. The Q pair is released from a sample of the I master, one LO period
 after a fifth flip-flop, so the Q lines join about two LO periods after the I pair starts, and a
 full ordered set of edges needs about two more. From EN the order is right after 9.9 ns at tt and
-12.3 ns at ss_cold, inside the 50 ns wake, and pa_wake at ss_cold gives 9.15 ns. The row stays in
+12.3 ns at ss_cold, inside the 50 ns wake, and pa_wake at ss_cold gives 9.15 ns (commit 8c05062). The row stays in
 signoff/pending. A shorter release chain would depart from the architecture's ordered release and
 needs a design review first.
 
@@ -138,13 +139,19 @@ can make, and fails when that vector misses by 10 % of its own amplitude. At ss_
 |---|---|---|---|
 | 1 | first cut | 19 % of its own amplitude, 10.6 degrees late | first landing's full run |
 | 2 | drivers of every weight with one delay (spread 6.3 ps at ss_hot) | 17 %, 9.6 degrees late | `signoff sim` of pa_function at ss_hot, commit 6612969 |
-| 3 | the switch NMOS narrowed from 2.4 to 1.1 um, so that it matches the hvt PMOS's resistance (a hand run of attempt 2's deck) | AMPM_ATTEMPT_3 | hand run |
+| 3 | the switch NMOS narrowed from 2.4 to 1.1 um, so that it matches the hvt PMOS's resistance (a hand run of attempt 2's deck) | 19 %, 10.7 degrees late, the same pattern over the codes | hand run of the pa_function deck of commit 6612969 at ss_hot |
 
 Attempt 2 showed that the weight skew was not the cause. The phase error follows amplitude at every
 code: against the one fitted gain, the codes of amplitude 255 sit 2.3 degrees early, 160 sits 2.4
 to 4.0 degrees late, 90 sits 5.6 degrees late and 30 sits 9.6 degrees late. The first cut shows the
 same pattern at tt, at half the size (+1.1 to -5.4 degrees). The worst vector error at ss_hot is
-4.4 % of full scale, inside the 8 % row, so only the groups-only check fails. The suspected cause is
-the switch's on-resistance. An on cell alternates between its PMOS and NMOS while an off cell
-holds its bottom plate through the NMOS, so the array's source resistance moves with code, and the
-L-match's series arm turns that into phase.
+4.4 % of full scale, inside the 8 % row, so only the groups-only check fails. Attempt 3 tested the
+first suspect, the switch's on-resistance (an on cell alternates between its PMOS and NMOS while an
+off cell holds its bottom plate through the NMOS, so the array's source resistance would move with
+code), and ruled it out: matching the two resistances left the pattern as it was. The phase tracks
+the number of units on, also on a single line (235 units +2.3 degrees, 148 units -2.4, 83 units
+-5.6), and doubles from tt to ss_hot as the edges slow. The next suspect is the switching instant
+itself. Through the dead time and the transition the bottom plates are pushed by the output
+current, which grows with amplitude, so the effective edge moves with code by a share of a
+transition of some tens of ps, a few degrees at 433.92 MHz. Faster, shorter switch edges, or a
+phase offset by amplitude in the decoder, are the next attempts.

@@ -41,3 +41,28 @@ The steady-state benches (pa_full, pa_phase, pa_ripple, pa_function, pa_backoff)
 supply's capacitor at 0.99 VDD_D by `.ic`, the level that the latches' current holds it at in
 transmit (about 18 mV under VDD_D at tt), as after a long transmission. pa_wake, pa_sleep and
 divider_start start it from sleep, as on silicon.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's
+ranges allow, with `signoff sim` on a configuration of those corners. These runs were made on each
+block's own branch before the three were merged (divider at commit fbb86cd, LO path at commit
+494dac6, drivers at commit 5aea70d), so they do not yet include each other's changes.
+crossings/echelon_octant_crossings.toml and `make crossings` repeat them on the merged design and
+write results/crossings.csv, which has not been run yet.
+
+| Crossing | divider_start: worst stuck case, ns | divider_start: EN to order, ns | lo_path, ps/mV | lo_path latch, ps | drive_skew spread, ps | drive_skew gap / lead, ps | crowbar, % |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V both, res and cap low | 4.38 | 12.33 | 0.851 (misses 0.6) | 305 | 8.55 (misses 5) | 14.7 / 9.9 | 0.018 |
+| ff, 85 C, 1.62 V both, res and cap high | 2.55 | 9.92 | 0.282 | 193 | 2.80 | 15.4 / 11.1 | 0.73 |
+| sf, -40 C, 1.62 V both, res and cap high | 3.24 | 10.03 | 0.641 (misses 0.6) | 326 | not run | | |
+| fs, -40 C, 1.62 V both, res and cap high | 3.16 | 9.95 | 0.507 | 227 | not run | | |
+| sf, 85 C, 1.98 V both, res and cap low | 2.54 | 9.91 | not run | | not run | | |
+| fs, 85 C, 1.98 V both, res and cap low | 2.50 | 9.88 | not run | | not run | | |
+| tt, 27 C, VDD_D 1.98 V, VDD_PA 1.62 V | 2.52 | 9.89 | 0.180 | 172 | no figure: the 1-unit cell overlaps by 28.6 ps on the rising edge | | |
+
+Nothing stopped working at a crossing: the divider reached the right order from every stuck state
+and every EN offset. The misses are the LO path's sensitivity at the two cold slow-N crossings, the
+driver spread at ss, -40 C with res and cap low, and the switch overlap when VDD_D is above VDD_PA.
+They stand in signoff/pending (crossing_lo_path, crossing_dd_above_pa, crossing_divider_start),
+with the same causes as at the locked corners.
