@@ -1,11 +1,11 @@
 import math
-import re
 
 import numpy as np
 import pytest
 
 from octant import measure, post
 from octant.measure import MeasureError
+from post_checks import assert_fails
 
 P = 1 / post.FC  # carrier period
 VDD = 1.8
@@ -79,27 +79,9 @@ def write_all(folder, stuck_anchor=None, wake_anchor=None, skip=(), **faults):
 
 
 @pytest.fixture
-def run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run(post_run):
+    return lambda *extra: post_run("divider_start", "--vdd", VDD, "--en", EN_ARG, *extra)
 
-    def call(*extra):
-        code = post.main(["divider_start", "--vdd", str(VDD), "--en", EN_ARG, *extra])
-        out, err = capsys.readouterr()
-        figures = {}
-        for line in out.splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line)
-            assert match, f"stray output line {line!r}"
-            figures[match[1]] = float(match[2])
-        return code, figures, err
-
-    return call
-
-
-def assert_fails(result, message):
-    code, figures, err = result
-    assert code != 0
-    assert figures == {}
-    assert re.search(message, err), err
 
 
 # ORDER TIME

@@ -1,9 +1,9 @@
-import re
 
 import numpy as np
 import pytest
 
 from octant import post
+from post_checks import assert_fails
 
 FC = post.FC
 WEIGHTS = post.WEIGHTS
@@ -24,27 +24,9 @@ OVERLAP = {1: 200, 2: 100, 4: 120, 8: 140, 16: 160}   # ps of shoot-through a pe
 
 
 @pytest.fixture
-def run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run(post_run):
+    return lambda: post_run("drive_skew", "--start", START, "--periods", PERIODS)
 
-    def call():
-        code = post.main(["drive_skew", "--start", str(START), "--periods", str(PERIODS)])
-        out, err = capsys.readouterr()
-        figures = {}
-        for line in out.splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line)
-            assert match, f"stray output line {line!r}"
-            figures[match[1]] = float(match[2])
-        return code, figures, err
-
-    return call
-
-
-def assert_fails(result, message):
-    code, figures, err = result
-    assert code != 0
-    assert figures == {}
-    assert re.search(message, err), err
 
 
 # SYNTHETIC GATE WAVES

@@ -1,12 +1,12 @@
 import cmath
 import math
-import re
 
 import numpy as np
 import pytest
 
 from octant import measure, post
 from octant.measure import MeasureError
+from post_checks import assert_fails
 
 FR = post.FR
 LO_PERIOD = post.LO_PERIOD
@@ -95,27 +95,9 @@ def expected_phasors(latch_slope, line_slope, driver_slope):
 
 
 @pytest.fixture
-def run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run(post_run):
+    return lambda *extra: post_run("lo_path", "--vdd", VDD, "--start", START, *extra)
 
-    def call(*extra):
-        code = post.main(["lo_path", "--vdd", str(VDD), "--start", str(START), *map(str, extra)])
-        out, err = capsys.readouterr()
-        figures = {}
-        for line in out.splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line)
-            assert match, f"stray output line {line!r}"
-            figures[match[1]] = float(match[2])
-        return code, figures, err
-
-    return call
-
-
-def assert_fails(result, message):
-    code, figures, err = result
-    assert code != 0
-    assert figures == {}
-    assert message in err
 
 
 # FIGURES
@@ -200,7 +182,7 @@ def test_lo_path_fails_on_garbled_file(tmp_path, run):
 def test_lo_path_fails_on_missing_column(tmp_path, run):
     t = uneven_time(2e-9)
     write_wave(tmp_path / "lo_path.txt", {"time": t, "lo_i": t, "gn": t})
-    assert_fails(run(), "missing column(s) lo_ib")
+    assert_fails(run(), r"missing column\(s\) lo_ib")
 
 
 # MEASUREMENTS

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ import pytest
 
 from octant import post
 from octant.mapping import commanded_vector
+from post_checks import assert_fails
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -38,27 +38,9 @@ def carrier(t, phasor):
 
 
 @pytest.fixture
-def run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run(post_run):
+    return post_run
 
-    def call(*argv):
-        code = post.main([str(arg) for arg in argv])
-        out, err = capsys.readouterr()
-        figures = {}
-        for line in out.splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line)
-            assert match, f"stray output line {line!r}"
-            figures[match[1]] = float(match[2])
-        return code, figures, err
-
-    return call
-
-
-def assert_fails(result, message):
-    code, figures, err = result
-    assert code != 0
-    assert figures == {}
-    assert re.search(message, err), err
 
 
 # OUTPUT STAGE
