@@ -39,35 +39,54 @@ In the netlists the switch supply VDD_PA is the node VPA (Design failures, "Swit
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), in one `signoff run
-signoff/echelon_octant.toml` of 2026-12-19 on this tree, with the leaf cells netlisted from xschem.
-The model has no figures yet.
+All figures below are from the schematic (no layout is drawn yet), in one `.ci/run` on a fresh
+clone of commit 9d4a604 with an empty HOME, whose `signoff run signoff/echelon_octant.toml` took
+42 minutes for the spec check, with the leaf cells netlisted from xschem. The circuit has not
+changed since that commit. The model has no figures yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split |
 |---|---|---|---|---|---|---|
-| Output power at full code, dBm | at least 9 | 11.62 | 10.32 | 10.36 | 12.14 | 12.09 |
-| Drain efficiency from VDD_PA, % | at least 30 | 55.96 | 60.42 | 57.43 | 52.48 | 52.76 |
-| VDD_D power at full code, mW | at most 10 | 7.70 | | | | |
-| Worst polar phase error, deg | at most 3 | 0.03 | 179.99 (unmet) | 0.04 | 0.03 | 0.08 |
-| Same, 8 fixed-seed mismatch samples, deg | at most 3 | 0.42 worst | | | | |
-| Worst ripple sideband, dBc | at most -32 | -38.26 | -28.62 (unmet) | -32.32 | -43.80 | -36.67 |
-| Wake to within 1 dB, ns | at most 50 | 11.38 | no figure, wrong phase order (unmet) | 11.27 | 11.37 | 11.41 |
-| Sleep current, uA | at most 5 | | | | 0.26 | 0.17 (project row) |
-| Vector error through the decoder, % of full scale | at most 8 | 2.30 | no figure, Q pair 180 degrees off (unmet) | no figure, binary groups 10.6 degrees late (unmet) | 2.01 | 2.39 |
-| DE at 22.5 degrees over DE at 0 degrees (stretch) | at least 0.7 | 0.80 | 0.18 | 0.76 | 0.81 | 0.80 |
+| Output power at full code, dBm | at least 9 | 11.66 | 10.44 | 10.42 | 12.12 | 12.10 |
+| Drain efficiency from VDD_PA, % | at least 30 | 63.70 | 65.37 | 63.65 | 58.45 | 58.49 |
+| VDD_D power at full code, mW | at most 10 | 9.93 | | | | |
+| Worst polar phase error, deg | at most 3 | 0.17 | 0.56 | 0.50 | 0.07 | 0.15 |
+| Same, 8 fixed-seed mismatch samples, deg | at most 3 | 0.74 worst | | | | |
+| Worst ripple sideband, dBc | at most -32 | -41.44 | -33.44 | -36.98 | -48.11 | -40.16 |
+| Wake to within 1 dB, ns | at most 50 | 9.08 | 9.15 | 9.08 | 9.09 | 9.11 |
+| Sleep current, uA | at most 5 | | | | 0.13 | 0.085 (project row) |
+| Vector error through the decoder, % of full scale | at most 8 | 2.61 | no figure, groups-only code 19 % off (unmet) | no figure, groups-only code 17 % off (unmet) | 2.28 | 2.63 |
+| DE at 22.5 degrees over DE at 0 degrees (stretch) | at least 0.7 | 0.77 | 0.73 | 0.74 | 0.78 | 0.78 |
 
-The decoder bench checked 32,768 codes against the Python mapping with no mismatch, and no output
-was unknown after reset. The LO path alone at ss_cold gave no figure in this run, because the I
-pair did not start with VDD_D 20 mV low; an earlier `signoff sim` of the same bench gave 1.29 ps/mV
-(budget 0.6) and a latch delay of 285 ps (budget 400). Every unmet row and every part not built yet
-stands in signoff/pending with its reason.
+Project rows of the same run:
 
-Run time of each bench at tt in that run, with eight runs side by side on eight cores (setup of
-about one minute included): pa_full 5.4 min, pa_phase 15.6 min, pa_ripple 14.7 min, pa_wake
-10.4 min, pa_backoff 6.3 min, pa_function 50 min; pa_sleep 2.7 min at ff_hot and lo_path 3.8 min at
-ss_cold. The spec check took 97 min in all, so CI takes about 100 min, well over its 30 min aim.
-pa_function alone is over its 12 min budget by four times, and the mismatch run repeats pa_phase
-eight times.
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split |
+|---|---|---|---|---|---|---|
+| LO path delay modulation under ripple, ps/mV | at most 0.6 | | 0.767 (unmet) | | | |
+| Latch delay from its causing LO edge, ps | at most 400 | | 339 | | | |
+| Release to the right order of the lines, ns | at most 5 | 5.05 (unmet) | 7.46 (unmet) | 7.40 (unmet) | 5.01 (unmet) | 5.05 (unmet) |
+| Delay spread between driver weights, ps | at most 5 | 3.71 | 8.54 (unmet) | 6.27 (unmet) | 3.22 | 8.28 (unmet) |
+| Make-side gap of the switch gates, ps | at most 20 | 10.4 | 14.9 | 16.2 | 16.6 | 59.1 (unmet) |
+| Lead of the turning-off gate, ps | at least 0 | 8.8 | 9.8 | 11.9 | 11.8 | 32.5 |
+| Crowbar charge, % of the switching charge | at most 2 | 0.58 | 0.013 | 0.32 | 2.09 (unmet) | 3.47 (unmet) |
+
+The release row misses only through its starts from sleep. Every latch left with both outputs at
+one level is in order within 4.4 ns at every corner. The groups-only misses at ss_cold and ss_hot
+come from an AM-PM that grows with slower edges (Design failures, "Groups-only code off at
+ss_hot"). The decoder bench checked 32,768 codes against the Python mapping with no mismatch, and
+no output was unknown after reset. Two planted circuit faults are [[fault]] entries. The switch
+PMOS drawn as pfet_01v8 instead of pfet_01v8_hvt raised sleep current at ff_hot to 43.8 uA (a
+`signoff sim` of pa_sleep on a patched copy), which sleep_ua catches. The 4-unit driver without its
+GPI pad raised the driver spread at tt to 29.1 ps, but that row already fails at three corners, so
+signoff cannot count it yet. Every unmet row and every part not built yet stands in
+signoff/pending with its reason.
+
+Wall time of each bench run at tt in that CI run, with eight runs side by side on eight cores
+(about one minute of netlist set-up included): pa_function 27.8 min, pa_phase 9.0 min (each of the
+eight mismatch samples 6.8 to 8.4 min), pa_ripple 5.2 min, pa_wake 4.9 min, pa_backoff 3.3 min,
+pa_full 2.9 min, divider_start 1.2 min and drive_skew 9 s; pa_sleep 1.6 min at ff_hot and lo_path
+about 5 min at ss_cold. The whole `.ci/run` took 43 minutes (CI_WALL_FINAL). Every deck runs on
+ngspice's default settings, because no faster setting held every figure within the tolerances
+(Simulation notes, "Solver settings and windows").
 
 ## Benches
 

@@ -145,7 +145,8 @@ Attempt 2 showed that the weight skew was not the cause. The phase error follows
 code: against the one fitted gain, the codes of amplitude 255 sit 2.3 degrees early, 160 sits 2.4
 to 4.0 degrees late, 90 sits 5.6 degrees late and 30 sits 9.6 degrees late. The first cut shows the
 same pattern at tt, at half the size (+1.1 to -5.4 degrees). The worst vector error at ss_hot is
-4.4 % of full scale, inside the 8 % row, so only the groups-only check fails. Attempt 3 tested the
+4.4 % of full scale, inside the 8 % row, so only the groups-only check fails. At ss_cold the same code
+misses by 19 % in the CI run of commit 9d4a604, while tt (2.61 %), ff_hot and ff_split pass. Attempt 3 tested the
 first suspect, the switch's on-resistance (an on cell alternates between its PMOS and NMOS while an
 off cell holds its bottom plate through the NMOS, so the array's source resistance would move with
 code), and ruled it out: matching the two resistances left the pattern as it was. The phase tracks
