@@ -27,7 +27,8 @@ so and the part stands in signoff/pending.
      - serious
      - I pair and Q pair of master-slave latches with a 576 ps window each. The Q pair is released
        by a flip-flop on LO_Q that samples the I pair.
-     - lo_path latch delay at ss_cold; pa_wake with EN at four offsets, failing on a wrong order
+     - lo_path latch delay at ss_cold; divider_start from every latch stuck with both outputs at
+       one level; pa_wake with EN at four offsets, failing on a wrong order
    * - With every switch gate on VDD_D, the switch PMOS conducts in sleep when VDD_PA is above
        VDD_D (200 uA at ff_split).
      - serious
@@ -89,10 +90,12 @@ so and the part stands in signoff/pending.
      - EN passes four flip-flops on LO_I falling before it releases the I pair, so that the
        release reaches the master while it is opaque. The Q release is set on LO_Q falling only
        when the I master is low, 864 ps after its last edge, and the I release is retimed once
-       more on LO_I rising before that sample. At ss_cold the release path is still too slow for
-       the opaque half period and the Q pair starts 180 degrees off (Design failures), so the
-       case stays open there.
-     - pa_wake at every corner with EN at four offsets; pa_phase and pa_function at ss_cold
+       more on LO_I rising before that sample. The last flip-flop of each pair is now clocked
+       from the LO pins and its slave node is PARK, so PARK and PARKB land inside the opaque half
+       period at every corner (Design failures, "Q pair started half a carrier period late at
+       ss_cold").
+     - divider_start at every corner (park margins, starts from sleep at four EN offsets);
+       pa_wake at every corner; pa_phase at ss_cold
    * - Phase codes rotated the output backwards, since line k lags line 0 while the code counts
        lead. Every 64-QAM symbol came out conjugated, and both the decoder bench and pa_function
        followed the same convention.

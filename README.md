@@ -84,7 +84,9 @@ Wall time of each bench run at tt in that CI run, with eight runs side by side o
 (about one minute of netlist set-up included): pa_function 27.8 min, pa_phase 9.0 min (each of the
 eight mismatch samples 6.8 to 8.4 min), pa_ripple 5.2 min, pa_wake 4.9 min, pa_backoff 3.3 min,
 pa_full 2.9 min, divider_start 1.2 min and drive_skew 9 s; pa_sleep 1.6 min at ff_hot and lo_path
-about 5 min at ss_cold. The whole `.ci/run` took 43 minutes (CI_WALL_FINAL). Every deck runs on
+about 5 min at ss_cold. That `.ci/run` took 43 minutes from the clone to its last line and ended
+SIGNOFF FAIL, because its one planted fault aimed at a row that already fails, so signoff could not
+count the catch; that fault is listed since, and a second one was added (above). Every deck runs on
 ngspice's default settings, because no faster setting held every figure within the tolerances
 (Simulation notes, "Solver settings and windows").
 
