@@ -44,25 +44,29 @@ divider_start start it from sleep, as on silicon.
 
 ## Crossed corners
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's
-ranges allow, with `signoff sim` on a configuration of those corners. These runs were made on each
-block's own branch before the three were merged (divider at commit fbb86cd, LO path at commit
-494dac6, drivers at commit 5aea70d), so they do not yet include each other's changes.
-crossings/echelon_octant_crossings.toml and `make crossings` repeat them on the merged design and
-write results/crossings.csv, which has not been run yet.
+Each block's shortest bench, and pa_full for the whole amplifier, was run once outside CI at the
+crossings that the specification's ranges allow, by `make crossings` on commit e2bc19c (the merged
+design). It runs `signoff sim` on crossings/echelon_octant_crossings.toml and writes
+results/crossings.csv. The divider_start columns give the worst stuck case, the worst start from
+sleep timed from the I pair's release, and the worst time from EN to the right order.
 
-| Crossing | divider_start: worst stuck case, ns | divider_start: EN to order, ns | lo_path, ps/mV | lo_path latch, ps | drive_skew spread, ps | drive_skew gap / lead, ps | crowbar, % |
+| Crossing | divider_start: stuck / from release / from EN, ns | lo_path, ps/mV | latch, ps | drive_skew spread, ps | gap / lead, ps | crowbar, % | pa_full: dBm, DE % |
 |---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V both, res and cap low | 4.38 | 12.33 | 0.851 (misses 0.6) | 305 | 8.55 (misses 5) | 14.7 / 9.9 | 0.018 |
-| ff, 85 C, 1.62 V both, res and cap high | 2.55 | 9.92 | 0.282 | 193 | 2.80 | 15.4 / 11.1 | 0.73 |
-| sf, -40 C, 1.62 V both, res and cap high | 3.24 | 10.03 | 0.641 (misses 0.6) | 326 | not run | | |
-| fs, -40 C, 1.62 V both, res and cap high | 3.16 | 9.95 | 0.507 | 227 | not run | | |
-| sf, 85 C, 1.98 V both, res and cap low | 2.54 | 9.91 | not run | | not run | | |
-| fs, 85 C, 1.98 V both, res and cap low | 2.50 | 9.88 | not run | | not run | | |
-| tt, 27 C, VDD_D 1.98 V, VDD_PA 1.62 V | 2.52 | 9.89 | 0.180 | 172 | no figure: the 1-unit cell overlaps by 28.6 ps on the rising edge | | |
+| ss, -40 C, 1.62 V both, res and cap low | 4.39 / 7.46 / 12.34 | 0.856 (misses 0.6) | 338 | 8.55 (misses 5) | 14.7 / 9.8 | 0.018 | 10.55, 62.1 |
+| ff, 85 C, 1.62 V both, res and cap high | 2.55 / 5.05 / 9.92 | 0.270 | 226 | 2.80 | 15.4 / 11.1 | 0.73 | 10.03, 59.9 |
+| sf, -40 C, 1.62 V both, res and cap high | 3.25 / 5.17 / 10.04 | 0.623 (misses 0.6) | 349 | 16.32 (misses 5) | 17.8 / 7.6 | 0.049 | 10.45, 65.4 |
+| fs, -40 C, 1.62 V both, res and cap high | 3.16 / 5.08 / 9.95 | 0.539 | 255 | 4.67 | 8.8 / 7.6 | 0.066 | 10.58, 65.4 |
+| sf, 85 C, 1.98 V both, res and cap low | 2.54 / 5.04 / 9.91 | 0.169 | 209 | 4.06 | 13.7 / 11.1 | 1.44 | 12.40, 61.4 |
+| fs, 85 C, 1.98 V both, res and cap low | 2.51 / 5.00 / 9.88 | 0.166 | 174 | 2.80 | 17.5 / 9.3 | 1.53 | 12.45, 61.4 |
+| tt, 27 C, VDD_D 1.98 V, VDD_PA 1.62 V | 2.52 / 5.03 / 9.90 | 0.167 | 195 | no figure: the 1-unit cell's gates overlap by 28.6 ps on the rising edge | | | 10.68, 61.1 |
 
-Nothing stopped working at a crossing: the divider reached the right order from every stuck state
-and every EN offset. The misses are the LO path's sensitivity at the two cold slow-N crossings, the
-driver spread at ss, -40 C with res and cap low, and the switch overlap when VDD_D is above VDD_PA.
-They stand in signoff/pending (crossing_lo_path, crossing_dd_above_pa, crossing_divider_start),
-with the same causes as at the locked corners.
+Nothing stopped working at a crossing. The divider reached the right order from every stuck state
+and every EN offset, and output power and drain efficiency hold with at least 1.0 dB and 29 points
+of margin. The misses are the LO path's sensitivity at the two cold crossings with slow NMOS
+(0.856 and 0.623 ps/mV), the driver spread at the same two (8.55 and 16.32 ps), the switch overlap
+when VDD_D is above VDD_PA, and the starts from sleep, as at the locked corners. They stand in
+signoff/pending (crossing_lo_path, crossing_drive_skew, crossing_dd_above_pa,
+crossing_divider_start).
+
+Before the merge each block was run alone on its own branch at the same crossings. Those runs gave
+the same misses, except that the driver spread at sf, -40 C was not run there.
