@@ -156,3 +156,11 @@ itself. Through the dead time and the transition the bottom plates are pushed by
 current, which grows with amplitude, so the effective edge moves with code by a share of a
 transition of some tens of ps, a few degrees at 433.92 MHz. Faster, shorter switch edges, or a
 phase offset by amplitude in the decoder, are the next attempts.
+
+## Planted driver fault could not be counted
+The first planted circuit fault drops the 4-unit driver's GPI pad, which raised the driver spread at
+tt from 3.71 to 29.1 ps on a patched copy. In the measured CI run of commit 9d4a604 signoff refused
+it, because drive_spread_ps already fails at ss_cold, ss_hot and ff_split without the fault, so the
+fault can catch nothing that signoff counts. It stays in, listed in signoff/pending, and a second
+fault now plants a slip on a row that passes: the switch PMOS drawn at standard threshold, which
+raised sleep current at ff_hot from 0.13 to 43.8 uA on a patched copy.
