@@ -40,9 +40,8 @@ In the netlists the switch supply VDD_PA is the node VPA (Design failures, "Swit
 ## Results
 
 All figures below are from the schematic (no layout is drawn yet), in one `.ci/run` on a fresh
-clone of commit 9d4a604 with an empty HOME, whose `signoff run signoff/echelon_octant.toml` took
-42 minutes for the spec check, with the leaf cells netlisted from xschem. The circuit has not
-changed since that commit. The model has no figures yet.
+clone of commit b9c186b with an empty HOME, with the leaf cells netlisted from xschem. It ended
+SIGNOFF OPEN, with every failure in signoff/pending. The model has no figures yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split |
 |---|---|---|---|---|---|---|
@@ -75,20 +74,19 @@ come from an AM-PM that grows with slower edges (Design failures, "Groups-only c
 ss_hot"). The decoder bench checked 32,768 codes against the Python mapping with no mismatch, and
 no output was unknown after reset. Two planted circuit faults are [[fault]] entries. The switch
 PMOS drawn as pfet_01v8 instead of pfet_01v8_hvt raised sleep current at ff_hot to 43.8 uA (a
-`signoff sim` of pa_sleep on a patched copy), which sleep_ua catches. The 4-unit driver without its
-GPI pad raised the driver spread at tt to 29.1 ps, but that row already fails at three corners, so
-signoff cannot count it yet. Every unmet row and every part not built yet stands in
+`signoff sim` of pa_sleep on a patched copy), and the fault check of the CI run caught it through
+sleep_ua. The 4-unit driver without its GPI pad raised the driver spread at tt to 29.1 ps, but that
+row already fails at three corners, so signoff cannot count it yet. Every unmet row and every part not built yet stands in
 signoff/pending with its reason.
 
 Wall time of each bench run at tt in that CI run, with eight runs side by side on eight cores
-(about one minute of netlist set-up included): pa_function 27.8 min, pa_phase 9.0 min (each of the
-eight mismatch samples 6.8 to 8.4 min), pa_ripple 5.2 min, pa_wake 4.9 min, pa_backoff 3.3 min,
-pa_full 2.9 min, divider_start 1.2 min and drive_skew 9 s; pa_sleep 1.6 min at ff_hot and lo_path
-about 5 min at ss_cold. That `.ci/run` took 43 minutes from the clone to its last line and ended
-SIGNOFF FAIL, because its one planted fault aimed at a row that already fails, so signoff could not
-count the catch; that fault is listed since, and a second one was added (above). Every deck runs on
-ngspice's default settings, because no faster setting held every figure within the tolerances
-(Simulation notes, "Solver settings and windows").
+(about one minute of netlist set-up included): pa_function 23.4 min, pa_phase 7.6 min (each of the
+eight mismatch samples 6.6 to 7.5 min), pa_ripple 4.9 min, pa_wake 4.4 min, pa_full 2.7 min,
+pa_backoff 2.0 min, divider_start 1.4 min and drive_skew 7 s; pa_sleep 1.6 min at ff_hot and
+lo_path 3.9 min at ss_cold. The whole `.ci/run` took 38 minutes, of which the spec check took
+37 minutes and the two planted faults 77 s. Every deck runs on ngspice's default settings, because
+no faster setting held every figure within the tolerances (Simulation notes, "Solver settings and
+windows").
 
 ## Benches
 
