@@ -50,6 +50,7 @@ SIGNOFF OPEN, with every failure in signoff/pending. The model has no figures ye
 | VDD_D power at full code, mW | at most 10 | 9.93 | | | | |
 | Worst polar phase error, deg | at most 3 | 0.17 | 0.56 | 0.50 | 0.07 | 0.15 |
 | Same, 8 fixed-seed mismatch samples, deg | at most 3 | 0.74 worst | | | | |
+| Same, 50 fixed-seed samples by `make mismatch` on commit 17dd391, outside CI, deg | at most 3 | 0.81 worst, mean 0.47, sigma 0.16 | | | | |
 | Worst ripple sideband, dBc | at most -32 | -41.44 | -33.44 | -36.98 | -48.11 | -40.16 |
 | Wake to within 1 dB, ns | at most 50 | 9.08 | 9.15 | 9.08 | 9.09 | 9.11 |
 | Sleep current, uA | at most 5 | | | | 0.13 | 0.085 (project row) |
