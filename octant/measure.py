@@ -258,22 +258,6 @@ def delays_to_next(starts, ends):
     return ends[index[keep]] - np.asarray(starts, dtype=float)[keep]
 
 
-def delays_from_last(starts, ends):
-    """For each end, the time since the last start at or before it. Ends with no start are dropped."""
-    starts = np.asarray(starts, dtype=float)
-    index = np.searchsorted(starts, ends, "right") - 1
-    keep = index >= 0
-    return np.asarray(ends, dtype=float)[keep] - starts[index[keep]]
-
-
-def crossing_delays(t, a, b, level_a, level_b, edge_a="rise", edge_b="both", after=None):
-    """Delay from each crossing of a (after the given time) to the next crossing of b."""
-    starts = crossings(t, a, level_a, edge_a)
-    if after is not None:
-        starts = starts[starts >= after]
-    return delays_to_next(starts, crossings(t, b, level_b, edge_b))
-
-
 def caused_delays(causes, effects, limit):
     """Delay from each cause to its own effect, every cause having exactly one effect within limit."""
     causes = np.asarray(causes, dtype=float)

@@ -301,17 +301,7 @@ def test_crossings_of_sine():
     assert np.allclose(both, np.sort(np.concatenate((rising, falling))))
 
 
-def test_crossing_delays_between_waveforms():
-    t = uneven_time(12e-9, step=2e-12)
-    clock = 0.9 + 0.9 * np.tanh(5 * np.sin(OMEGA * t))
-    late = 0.9 + 0.9 * np.tanh(5 * np.sin(OMEGA * (t - 123e-12)))
-    assert np.allclose(measure.crossing_delays(t, clock, late, 0.9, 0.9), 123e-12, atol=0.1e-12)
-    back = measure.crossing_delays(t, late, clock, 0.9, 0.9, "rise", "rise", after=1e-9)
-    assert np.allclose(back, 1 / FC - 123e-12, atol=0.1e-12)
-
-
 def test_delay_pairing():
     starts = np.array([1.0, 3.0, 5.0, 9.0])
     ends = np.array([0.5, 1.5, 4.0, 6.5])
     assert np.allclose(measure.delays_to_next(starts, ends), [0.5, 1.0, 1.5])
-    assert np.allclose(measure.delays_from_last(starts, ends), [0.5, 1.0, 1.5])
