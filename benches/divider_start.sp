@@ -1,4 +1,4 @@
-divider_start: enable network and divider alone, started from each stuck latch and from sleep
+divider_start: enable network and divider alone, started from each stuck latch, from sleep and through EN glitches
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/octant_latch.spice
 .include ../build/xschem/octant_enable.spice
@@ -17,9 +17,7 @@ divider_start: enable network and divider alone, started from each stuck latch a
 + v(xenable.s1_a)={(1-rel_i)*vdd} v(xenable.s1_b)={rel_i*vdd}
 + v(xenable.s2_a)={(1-rel_i)*vdd} v(xenable.s2_b)={rel_i*vdd}
 + v(xenable.s3_a)={(1-rel_i)*vdd} v(xenable.s3_b)={rel_i*vdd}
-+ v(xenable.s5_a)={(1-rel_i)*vdd} v(xenable.s5_b)={rel_i*vdd}
 + v(xenable.s4_a)={rel_i*vdd} v(park_i)={(1-rel_i)*vdd}
-+ v(xenable.s6_a)={(1-rel_q)*vdd} v(xenable.s6_b)={rel_q*vdd}
 + v(xenable.q1_a)={rel_q*vdd} v(park_q)={(1-rel_q)*vdd}
 
 Vsupply_d s_vdd 0 {vdd}
@@ -453,6 +451,71 @@ let ph5 = v(ph5)
 let ph6 = v(ph6)
 let ph7 = v(ph7)
 wrdata wake3.txt lo_i lo_q park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+destroy all
+
+* EN glitches of 0.8 LO period (0.92 ns at half swing). The low glitch starts 70 ps before the LO_I
+* fall that releases the I pair, so the park lands around the I and Q releases. The high pulse
+* starts from sleep.
+alterparam l0=0
+alterparam l1=0
+alterparam l2=1
+alterparam l3=1
+alterparam l4=1
+alterparam l5=1
+alterparam l6=0
+alterparam l7=0
+alterparam rel_i=0
+alterparam rel_q=0
+alterparam t_en=3.000000e-09
+reset
+alter @ven[pwl] = [ 0 0 3e-09 0 3.06e-09 $&vdd_control 7.45e-09 $&vdd_control 7.51e-09 0 8.37e-09 0 8.43e-09 $&vdd_control ]
+tran 10p 24n
+let lo_i = v(lo_i)
+let lo_q = v(lo_q)
+let park_i = v(park_i)
+let parkb_i = v(parkb_i)
+let park_q = v(park_q)
+let parkb_q = v(parkb_q)
+let ph0 = v(ph0)
+let ph1 = v(ph1)
+let ph2 = v(ph2)
+let ph3 = v(ph3)
+let ph4 = v(ph4)
+let ph5 = v(ph5)
+let ph6 = v(ph6)
+let ph7 = v(ph7)
+wrdata glitch_release.txt lo_i lo_q park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+destroy all
+
+alterparam l0=0
+alterparam l1=0
+alterparam l2=1
+alterparam l3=1
+alterparam l4=1
+alterparam l5=1
+alterparam l6=0
+alterparam l7=0
+alterparam rel_i=0
+alterparam rel_q=0
+alterparam t_en=3.000000e-09
+reset
+alter @ven[pwl] = [ 0 0 3e-09 0 3.06e-09 $&vdd_control 3.98e-09 $&vdd_control 4.04e-09 0 ]
+tran 10p 12n
+let lo_i = v(lo_i)
+let lo_q = v(lo_q)
+let park_i = v(park_i)
+let parkb_i = v(parkb_i)
+let park_q = v(park_q)
+let parkb_q = v(parkb_q)
+let ph0 = v(ph0)
+let ph1 = v(ph1)
+let ph2 = v(ph2)
+let ph3 = v(ph3)
+let ph4 = v(ph4)
+let ph5 = v(ph5)
+let ph6 = v(ph6)
+let ph7 = v(ph7)
+wrdata glitch_park.txt lo_i lo_q park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 destroy all
 
 .endc

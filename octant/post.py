@@ -403,58 +403,97 @@ def drive_skew(args):
 
 # DIVIDER START
 
-def start_run(name, vdd, release, park):
-    columns = ["lo_i", "lo_q", "park_i", "parkb_i", "park_q", "parkb_q"] + [f"ph{line}" for line in range(8)]
-    wave = load(name, columns)
-    t = wave["time"]
-    lines = [wave[f"ph{line}"] for line in range(8)]
+START_COLUMNS = ["lo_i", "lo_q", "park_i", "parkb_i", "park_q", "parkb_q"] + [f"ph{line}" for line in range(8)]
 
-    # A start from sleep is timed from the I pair's release, the fall of PARK_I, not from EN.
-    if park:
+
+def after(t, wave, since):
+    keep = t >= since
+    return t[keep], {name: values[keep] for name, values in wave.items()}
+
+
+def check_q_after_i(name, t, wave, vdd):
+    for fall in measure.crossings(t, wave["park_q"], vdd / 2, "fall"):
+        if np.interp(fall, t, wave["park_i"]) >= vdd / 2:
+            raise BenchFailure(f"{name}: the Q pair is released at {1e9 * fall:.3f} ns while the I pair is parked")
+
+
+def start_run(name, vdd, release, mode):
+    wave = load(name, START_COLUMNS)
+    t = wave["time"]
+
+    # A start from sleep is timed from the I pair's release, the fall of PARK_I, not from EN. After
+    # an EN glitch only the last release counts, the one after PARK_I last rose.
+    if mode != "stuck":
+        check_q_after_i(name, t, wave, vdd)
+        since = {pair: t[0] for pair in "iq"}
+        if mode == "glitch":
+            for pair in "iq":
+                rises = measure.crossings(t, wave[f"park_{pair}"], vdd / 2, "rise")
+                since[pair] = rises[-1] if len(rises) else t[0]
         falls = measure.crossings(t, wave["park_i"], vdd / 2, "fall")
+        falls = falls[falls >= since["i"]]
         if len(falls) != 1:
             raise BenchFailure(f"{name}: PARK_I falls {len(falls)} times, the I pair needs exactly one release")
         release = float(falls[0])
+    lines = [wave[f"ph{line}"] for line in range(8)]
     try:
         start = measure.order_time(t, lines, vdd / 2, 1 / FC, ORDER_TOLERANCE_DEG, release,
                                    START_CONFIRM_PERIODS)
     except MeasureError as error:
         raise BenchFailure(f"{name}: lines never in the right order ({error})") from None
-    if not park:
-        return start, release, []
+    if mode == "stuck":
+        return start, release, {}
 
     # both park signals of a pair inside one opaque half period of its master
-    margins = []
+    margins = {}
     for pair, clock in (("i", "lo_i"), ("q", "lo_q")):
+        t_pair, pair_wave = after(t, wave, since[pair])
         early, late = measure.half_period_margins(
-            t, wave[clock], vdd / 2, "fall",
-            [(wave[f"park_{pair}"], "fall"), (wave[f"parkb_{pair}"], "rise")])
+            t_pair, pair_wave[clock], vdd / 2, "fall",
+            [(pair_wave[f"park_{pair}"], "fall"), (pair_wave[f"parkb_{pair}"], "rise")])
         if early <= 0 or late <= 0:
             raise BenchFailure(f"{name}: PARK and PARKB of the {pair.upper()} pair change outside one opaque "
                                f"half period ({1e12 * early:.0f} ps after it opens, {1e12 * late:.0f} ps "
                                f"before it closes)")
-        margins.append((early, late))
+        margins[pair] = (early, late)
     return start, release, margins
+
+
+def check_parked(name, vdd):
+    wave = load(name, START_COLUMNS)
+    t = wave["time"]
+    for pair in "iq":
+        if np.min(wave[f"park_{pair}"]) < vdd / 2 or np.max(wave[f"parkb_{pair}"]) > vdd / 2:
+            raise BenchFailure(f"{name}: the {pair.upper()} pair is released after a short EN pulse")
+    for line in range(8):
+        if len(measure.crossings(t, wave[f"ph{line}"], vdd / 2)):
+            raise BenchFailure(f"{name}: line {line} moves after a short EN pulse")
 
 
 def divider_start(args):
     if len(args.en) != 4:
         raise BenchFailure(f"--en needs four EN times, got {len(args.en)}")
     figures = {}
-    runs = [(f"stuck{case}", 0.0, False) for case in range(args.stuck)]
-    runs += [(f"wake{case}", t_en, True) for case, t_en in enumerate(args.en)]
-    margins = []
+    runs = [(f"stuck{case}", 0.0, "stuck") for case in range(args.stuck)]
+    runs += [(f"wake{case}", t_en, "wake") for case, t_en in enumerate(args.en)]
+    runs += [("glitch_release", 0.0, "glitch")]
+    margins = {"i": [], "q": []}
     from_en = {}
-    for name, t_en, park in runs:
-        start, release, run_margins = start_run(f"{name}.txt", args.vdd, t_en, park)
+    for name, t_en, mode in runs:
+        start, release, run_margins = start_run(f"{name}.txt", args.vdd, t_en, mode)
         figures[f"start_ns_{name}"] = 1e9 * start
-        if park:
+        if mode == "wake":
             from_en[f"en_to_order_ns_{name}"] = 1e9 * (release + start - t_en)
-        margins += run_margins
+        for pair, margin in run_margins.items():
+            margins[pair].append(margin)
+    check_parked("glitch_park.txt", args.vdd)
 
     figures = {"start_ns": max(figures.values()), **figures, **from_en}
-    figures["park_early_ps"] = 1e12 * min(early for early, _ in margins)
-    figures["park_late_ps"] = 1e12 * min(late for _, late in margins)
+    figures["park_early_ps"] = 1e12 * min(early for pair in "iq" for early, _ in margins[pair])
+    figures["park_late_ps"] = 1e12 * min(late for pair in "iq" for _, late in margins[pair])
+    for pair in "iq":
+        figures[f"park_early_ps_{pair}"] = 1e12 * min(early for early, _ in margins[pair])
+        figures[f"park_late_ps_{pair}"] = 1e12 * min(late for _, late in margins[pair])
     return figures
 
 
