@@ -23,7 +23,7 @@ divider_start: enable network and divider alone, started from each stuck latch, 
 Vsupply_d s_vdd 0 {vdd}
 Rsupply_d s_vdd vdd_core 0.2
 
-Xenable en lo_i lo_ib lo_qb qmtap park_i parkb_i park_q parkb_q en_cell sleep vddv vdd_core 0 octant_enable
+Xenable en lo_i lo_ib lo_qb qmtap park_i parkb_i park_q parkb_q sleep vddv vdd_core 0 octant_enable
 Xlo_supply vdd_core sleep vddlo 0 octant_lo_supply
 Xdivider lo_i lo_ib lo_q lo_qb park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 qmtap vddlo vddv 0
 + octant_divider
@@ -71,8 +71,7 @@ XMNL7 tap7 ph7 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 ad=0.174 as=0.1
 Ctap7 tap7 0 46f
 Cline7 ph7 0 60f
 
-* the 23 drivers' en_cell and sleep inputs
-Cen_cell en_cell 0 120f
+* the 23 drivers' sleep inputs
 Csleep sleep 0 100f
 
 .control

@@ -30,15 +30,13 @@ T {PARK_Q} 95 -46 0 1 0.2 0.2 {}
 L 4 100 -20 120 -20 {}
 T {PARKB_Q} 95 -26 0 1 0.2 0.2 {}
 L 4 100 0 120 0 {}
-T {EN_CELL} 95 -6 0 1 0.2 0.2 {}
+T {SLEEP} 95 -6 0 1 0.2 0.2 {}
 L 4 100 20 120 20 {}
-T {SLEEP} 95 14 0 1 0.2 0.2 {}
+T {VDDV} 95 14 0 1 0.2 0.2 {}
 L 4 100 40 120 40 {}
-T {VDDV} 95 34 0 1 0.2 0.2 {}
+T {VDD_D} 95 34 0 1 0.2 0.2 {}
 L 4 100 60 120 60 {}
-T {VDD_D} 95 54 0 1 0.2 0.2 {}
-L 4 100 80 120 80 {}
-T {VSS} 95 74 0 1 0.2 0.2 {}
+T {VSS} 95 54 0 1 0.2 0.2 {}
 B 5 -122.5 -82.5 -117.5 -77.5 {name=EN dir=in}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=LO_I dir=in}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=LO_IB dir=in}
@@ -48,10 +46,9 @@ B 5 117.5 -82.5 122.5 -77.5 {name=PARK_I dir=out}
 B 5 117.5 -62.5 122.5 -57.5 {name=PARKB_I dir=out}
 B 5 117.5 -42.5 122.5 -37.5 {name=PARK_Q dir=out}
 B 5 117.5 -22.5 122.5 -17.5 {name=PARKB_Q dir=out}
-B 5 117.5 -2.5 122.5 2.5 {name=EN_CELL dir=out}
-B 5 117.5 17.5 122.5 22.5 {name=SLEEP dir=out}
-B 5 117.5 37.5 122.5 42.5 {name=VDDV dir=inout}
-B 5 117.5 57.5 122.5 62.5 {name=VDD_D dir=inout}
-B 5 117.5 77.5 122.5 82.5 {name=VSS dir=inout}
+B 5 117.5 -2.5 122.5 2.5 {name=SLEEP dir=out}
+B 5 117.5 17.5 122.5 22.5 {name=VDDV dir=inout}
+B 5 117.5 37.5 122.5 42.5 {name=VDD_D dir=inout}
+B 5 117.5 57.5 122.5 62.5 {name=VSS dir=inout}
 T {@symname} -100 -130 0 0 0.3 0.3 {}
 T {@name} -100 -150 0 0 0.2 0.2 {}
