@@ -22,7 +22,7 @@ Vsupply_pa s_vpa 0 {vdd_pa}
 Rsupply_pa s_vpa vpa_core 0.2
 
 * ENABLE, LO SUPPLY AND DIVIDER
-Xenable en lo_i lo_ib lo_qb qmtap park_i parkb_i park_q parkb_q en_cell sleep vddv vdd_core 0 octant_enable
+Xenable en lo_i lo_ib lo_qb qmtap park_i parkb_i park_q parkb_q sleep vddv vdd_core 0 octant_enable
 Xlo_supply vdd_core sleep vddlo 0 octant_lo_supply
 Xdivider lo_i lo_ib lo_q lo_qb park_i parkb_i park_q parkb_q ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 qmtap vddlo vddv 0 octant_divider
 * virtual rail decoupling of octant_top
