@@ -29,11 +29,11 @@ lumped model with a Q of 20.
 | octant_mux8 | xschem | eight taps, eight transmission gates (gate k passes the tap of line k), off pull-up |
 | octant_drv_wN | xschem | inverter on the multiplexer node in whole driver units with dummies and a GPI pad, sleep clamp, N = 1, 2, 4, 8, 16 |
 | octant_slice | xschem | cap_mim_m3_1 unit, NMOS gate stage on VDD_D and PMOS gate buffer on VDD_PA from GPI, split-gate switch (parameter units) |
-| octant_enable | xschem | hvt header, release flip-flops on LO_I and LO_Q, park, sleep |
+| octant_enable | xschem | hvt header, four release flip-flops on LO_I, the Q release on LO_Q from the fourth one's master, park, sleep |
 | octant_cell, octant_array, octant_top | spice | 15 cells of 16 units, groups A and B of 1, 2, 4, 8 |
 | octant_decoder | SystemVerilog | amplitude and phase codes to registered cell selections |
 
-The drivers start on the multiplexer node, so en_cell is off the LO path. Before the release the
+The drivers start on the multiplexer node, so no enable gate sits in the LO path. Before the release the
 phase lines are parked, and in sleep every GPI is clamped low, which grounds every bottom plate.
 In the netlists the switch supply VDD_PA is the node VPA (Design failures, "Switch supply lost in the signoff deck").
 
@@ -108,7 +108,7 @@ level, so that its 24 ns settling stays out of their windows (Simulation notes).
 | pa_function | eight codes in all sectors through the decoder RTL in d_cosim at 27.12 MHz, worst vector error after one complex gain |
 | pa_backoff | drain efficiency at 22.5 degrees over that at 0 degrees, amplitude 255 |
 | lo_path | divider, LO supply, taps, one multiplexer, driver and 16-unit slice at ss_cold under the 21.696 MHz ripple: delay modulation of the path and of each segment, VDDLO, and each latch's delay from the LO edge that caused it |
-| divider_start | enable network and divider alone, started from each latch stuck with both outputs at one level and from sleep with EN at four offsets: time from the release to the right order of the eight lines, and the park margins |
+| divider_start | enable network and divider alone, started from each latch stuck with both outputs at one level, from sleep with EN at four offsets and through two EN glitches of 0.92 ns: time from the release to the right order of the eight lines, and each pair's park margins |
 | drive_skew | one cell of each weight fed from one phase line: delay spread between weights, NMOS to PMOS gate lead and gap on both edges, crowbar charge |
 | decoder_bench, decoder_reset | the decoder RTL in Icarus over every code against the Python mapping, and unknown outputs after reset |
 

@@ -36,9 +36,10 @@ is still held, and the pair can be left in a state with both outputs at one leve
 Fix: the last release flip-flop of each pair is clocked from the LO pins themselves, and its slave
 node is PARK, with PARKB one inverter after it, so both change inside the master's opaque half
 period (margins at ss_cold of 61 ps after it opens and 356 ps before it closes, divider_start).
-A fifth flip-flop on LO_I gates the Q release, because the Q sample otherwise caught a still-settling
-I master at ss_cold, and the Q sample path was widened for setup. Only the masters are parked. With
-this, pa_phase at ss_cold gave 0.349 deg and pa_wake at ss_cold 13.62 ns on the divider alone
+A fifth flip-flop on LO_I gated the Q release at first, because the Q sample otherwise caught a
+still-settling I master at ss_cold. It cost two LO periods at every start and was later removed
+("Start from sleep took 5 to 7.5 ns from the release"). Only the masters are parked. With this,
+pa_phase at ss_cold gave 0.349 deg and pa_wake at ss_cold 13.62 ns on the divider alone
 (commit 09ab160).
 
 ## I pair did not start at ss_cold with VDD_D low
@@ -64,17 +65,35 @@ head. ngspice has no noise to break such a tie, and on silicon noise would not b
 | 6 | keepers 2/1 um, stacks 6/3 um, clocks 16/8 um, hold group on the rails (commit 02a73c7) | every stuck case ordered at every corner, worst 4.44 ns at ss_cold |
 | 7 | attempt 6 with VDDLO 20 mV low at ss_cold, then the park head and clock device widened (commit fbb86cd) | latch 390 ps, then 329 ps against the 400 ps budget |
 
-## Start from sleep takes 5 to 7.5 ns from the release
+## Start from sleep took 5 to 7.5 ns from the release
 divider_start holds the time from a release to the right order of all eight lines to 5 ns. Every
-stuck case meets it at every corner (worst 4.38 ns at ss_cold), but a start from sleep does not:
+stuck case met it at every corner (worst 4.38 ns at ss_cold), but a start from sleep did not:
 5.05 ns at tt and 7.46 ns at ss_cold, timed from the fall of PARK_I (`signoff sim` of divider_start
-at every corner, commit 9d4a604). The
-ordered release is the cause. The Q pair is released from a sample of the I master, one LO period
-after a fifth flip-flop, so the Q lines join about two LO periods after the I pair starts, and a
-full ordered set of edges needs about two more. From EN the order is right after 9.9 ns at tt and
-12.3 ns at ss_cold, inside the 50 ns wake, and pa_wake at ss_cold gives 9.15 ns (commit 8c05062). The row stays in
-signoff/pending. A shorter release chain would depart from the architecture's ordered release and
-needs a design review first.
+at every corner, commit 9d4a604). The Q pair was released from a sample of the I master one LO
+period after two more flip-flops (s5 and s6), so the Q lines joined about two LO periods after the
+I pair started.
+
+Fix: the Q sample takes the master node of the fourth flip-flop (s4), which holds the release from
+half a period before PARK_I falls until LO_I rises again. The Q release flip-flop then releases the
+Q pair on the first LO_Q fall, a quarter period after PARK_I, while the I master is still opaque and
+parked. Setup and hold both come from the quarter-period lag of LO_Q (294 ps setup and 656 ps hold
+at ss_cold). s5, s6 and their clock gate (52 devices) are gone. An EN low pulse now parks both pairs
+at once through 4 um reset devices that beat the slave keepers, and rst clears the s4 master, so a
+glitch either completes a clean release or returns to a clean park (two glitch runs of 0.92 ns in
+divider_start).
+
+| Attempt | Change | Result | Run |
+|---|---|---|---|
+| 1 | s5, s6 and their clock gate removed, the Q release enabled from s4's master through its keeper inverter and a NOR with rst | tt 2.75 ns, ss_cold 5.16 ns, because the Q sample node reached half swing 760 ps after its LO_Q fall and the release slipped two periods | divider_start at tt and ss_cold, not committed |
+| 2 | s4's master node straight into a three-high stack with EN, the Q release master pull-up at 3.36 um and s4's at 2.52 um | met at every corner (ss_cold 4.395 ns, from sleep 2.854 ns), but an EN low glitch at ss_cold left PARK_I between 0.1 and 0.6 V for about 4.5 ns | divider_start at every corner and glitch decks run by hand, not committed |
+| 3 | reset PMOS devices on PARK_I and PARK_Q 4 um, rst clears s4's master | met at every corner, glitch runs clean | divider_start at every corner, commit 378d299 |
+
+With attempt 3 a start from sleep takes 2.70 to 2.85 ns from the release, and the worst case is a
+stuck state at ss_cold (4.395 ns). From EN the lines are in order after 6.7 to 7.7 ns, against 9.9
+to 12.3 ns before. pa_wake at ss_cold gives 9.16 ns, pa_phase at ss_cold 0.449 degrees and pa_sleep
+at ff_hot 0.12 uA (each a `signoff sim` on commit 76e25ce). Attempt 2's glitch hazard came from
+reset and keeper devices that were unchanged from the starting design, which probably had it too,
+but no glitch was run on that design.
 
 ## LO path still moves 0.78 ps/mV at ss_cold
 The ripple row failed at ss_cold (-28.6 dBc) because the LO path moved with VDD_D. The reworked
