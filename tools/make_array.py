@@ -21,7 +21,7 @@ def wrapped(words, width=12):
 
 def array_netlist():
     lines = [f"PH{k}" for k in LINES]
-    ports = lines + select_ports() + ["EN_CELL", "SLEEP", "RF_TOP", "VDDV", "VDD_D", "VPA", "VSS"]
+    ports = lines + select_ports() + ["SLEEP", "RF_TOP", "VDDV", "VDD_D", "VPA", "VSS"]
     text = [HEADER, "* octant_array: cells 0 to 14 of weight 16, group A (15 to 18) and group B (19 to 22)\n",
             ".subckt octant_array", wrapped(ports), ""]
     for c, weight in enumerate(WEIGHTS):
@@ -34,8 +34,7 @@ def array_netlist():
              *[f"Cline{k} PH{k} VSS 60f" for k in LINES],
              "* top plates joined in metal 4 and 5 over the array",
              "Ctop RF_TOP VSS 300f",
-             "* sleep reaches 23 drivers. EN_CELL stays on the port list for the top level but reaches",
-             "* no cell, because the drivers start on the multiplexer node alone.",
+             "* sleep reaches 23 drivers",
              "Csleep SLEEP VSS 60f",
              ".ends", ""]
     return "\n".join(text)
@@ -55,9 +54,8 @@ def top_netlist():
             "Xdivider LO_I LO_IB LO_Q LO_QB park_i parkb_i park_q parkb_q",
             f"+ {lines} qmtap vddlo vddv VSS octant_divider",
             "",
-            "* the array's EN_CELL port reaches no cell, so it is tied to VSS",
             "Xarray",
-            wrapped([f"PH{k}" for k in LINES] + select_ports() + ["VSS", "sleep", "RF_TOP", "vddv", "VDD_D", "VPA", "VSS", "octant_array"]),
+            wrapped([f"PH{k}" for k in LINES] + select_ports() + ["sleep", "RF_TOP", "vddv", "VDD_D", "VPA", "VSS", "octant_array"]),
             "",
             "* VIRTUAL RAIL DECOUPLING",
             "* eight 30 um MIM squares, about 15 pF, hold vddv through the header's own resistance",
