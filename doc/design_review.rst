@@ -240,6 +240,6 @@ unit slice and a header on the kit's models.
        dummy units cannot split evenly between driving and bare gates.
      - minor
      - The 4-unit driver's three dummy units are one driving a dummy node and two bare gates, which
-       drive_skew covers. en_cell is left in the enable network for now and drives only the
-       array's unused port (signoff/pending).
+       drive_skew covers. en_cell and the array's port for it were later removed from the enable
+       network and the netlists.
      - drive_skew spread at every corner covers the 4-unit load
