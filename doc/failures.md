@@ -150,6 +150,41 @@ small change around attempt 8 (buffer pull-down doubled, buffer pull-up at two u
 first inverter, more dummies as inverters, NMOS-only pads) moved one corner past a limit. The next
 step for both split supplies is a level-shifted path in the VDD_PA domain with fast input edges.
 
+Attempt 9 took that step (commit 4409b8a on the branch drivers2, reverted in 8993f66). Each driver
+unit got two input inverters on VDDV, a level shifter on VPA (hvt PMOS pair, lvt NMOS inputs,
+clamped by SLEEP), and a split into two gate nets, GPN and GPP, through two inverters of different
+threshold, so the dead time comes from a delay. The slice's gate stages got fast edges both ways
+(GN stage 3.2 um hvt up and 2.0 um down on VDD_D, gp stage 6.0 um hvt up and 2.0 um down on VPA).
+Every drive_skew row was met at every corner:
+
+| Corner | spread, ps | skew, ps | lead, ps | crowbar, % |
+|---|---|---|---|---|
+| tt | 1.57 | 14.29 | 9.72 | 0.62 |
+| ss_cold | 3.87 | 15.95 | 8.60 | 0.038 |
+| ss_hot | 2.24 | 19.92 | 13.78 | 0.41 |
+| ff_hot | 1.42 | 15.41 | 2.43 | 1.86 |
+| ff_split | 1.86 | 18.71 | 14.99 | 1.43 |
+
+The static VDD_PA current at ff_split fell to 14 to 71 nA a cell, against 24 uA per 16-unit cell
+before. But the new gate drive drew so much from VDD_PA that pa_full at ss_hot gave a drain
+efficiency of 27.25 % against the 30 % limit (10.06 dBm, 37.2 mW from VDD_PA), and 30.04 % at tt.
+pa_sleep at ff_split gave 2.17 uA, within the 5 uA row but over the architecture's 1 uA budget for
+VDD_PA. The crossings missed too: at ff, 85 C, 1.62 V with res and cap high the 4-unit cell
+overlapped by 0.4 ps, and with VDD_D at 1.98 V over VDD_PA at 1.62 V the 1-unit cell by 8.3 ps
+(28.6 ps before). Smaller drivers to save VDD_PA power lost the skew (half size: 23.6 ps at tt
+and 35.4 ps at ss_cold with 3.97 % crowbar at ff_hot; 0.7 of the size: 26.7 ps at ss_hot and a
+27.1 ps overlap at ff_hot). Earlier steps of the same attempt, all drive_skew at tt: a NAND/NOR
+dead-time pair gave 14.1 ps spread and 138 ps skew, the first threshold split 9.3 ps and 71.7 ps,
+level-shifter inputs straight from the multiplexer node 68.5 ps spread at ss_cold, and a rising
+dead time set by PMOS strengths ran from 4.5 ps at ff to 21 ps at ss_cold. The design went back to
+attempt 8, whose figures stand above, because drain efficiency is a specification row and the
+drive rows are project budgets.
+
+Fast, overlap-free gate edges cost about 20 mW of VDD_PA at 433.92 MHz in this form, because
+every unit carries its own gate stage. A gate stage per cell instead of per unit (the
+architecture's "Simulation cost" names it for the drawn core) would cut that gate load and is the
+next attempt, taken with the drawn core, where the gate wiring is known.
+
 ## Groups-only code off at ss_hot
 pa_function carries amplitude 30 at 22.5 degrees into a sector, which only the two binary groups
 can make, and fails when that vector misses by 10 % of its own amplitude. At ss_hot it missed.
@@ -176,6 +211,23 @@ current, which grows with amplitude, so the effective edge moves with code by a 
 transition of some tens of ps, a few degrees at 433.92 MHz. Faster, shorter switch edges, or a
 phase offset by amplitude in the decoder, are the next attempts.
 
+Attempt 4 measured the mechanism first, on a scratch copy of pa_full at ss_hot with 236, 92 and 15
+units on line 0. The gate edges do not move with code (within 2 ps), but the bottom plate does: it
+crosses mid-swing 36 ps after GN with 236 units on and 103 ps after with 15 units on (falling
+edge), and 59 against 157 ps after gp on the rising edge, a phase change of 12.3 degrees. The
+turning-on device charges its unit into a top plate that the off units hold still, so a unit's
+edge slows as fewer units switch with it. Make devices three, six and twelve times stronger cut
+the change to 7.6, 4.2 and 0.2 degrees, but those gates overlapped. The design of attempt 9 under
+"Driver weights and switch gates", with fast make edges and a dead time from a delay, brought the
+groups-only code at ss_hot from 17 % to 12.7 % of its own amplitude (7.0 degrees late), with the
+worst vector error at 3.23 % of full scale (`signoff sim` of pa_function at ss_hot on commit
+4409b8a). Its phase against one gain was +1.7, +1.2 and -0.1 degrees at amplitude 255, -1.2 to
+-2.8 at 160, -3.9 at 90 and -7.0 at 30. That design cost the drain efficiency row and was
+reverted, so the best figure of the present design stays 17 % at ss_hot and 19 % at ss_cold. What
+is left after fast edges is the switch's on-resistance into a still top plate, which only a lower
+make-side resistance or a phase offset by amplitude in the decoder (a change of the mapping, which
+needs a design review) can remove.
+
 ## Planted driver fault could not be counted
 The first planted circuit fault drops the 4-unit driver's GPI pad, which raised the driver spread at
 tt from 3.71 to 29.1 ps on a patched copy. In the measured CI run of commit 9d4a604 signoff refused
@@ -183,3 +235,8 @@ it, because drive_spread_ps already fails at ss_cold, ss_hot and ff_split withou
 fault can catch nothing that signoff counts. It stays in, listed in signoff/pending, and a second
 fault now plants a slip on a row that passes: the switch PMOS drawn at standard threshold, which
 raised sleep current at ff_hot from 0.13 to 43.8 uA on a patched copy.
+Once the starts from sleep met divider_start at every corner, a divider slip became the fault that
+that row counts: the Q master's instance line copied from the I master with its tie-break lines
+left unchanged (7, 3, 6, 2 instead of 0, 4, 7, 3). On a patched copy at tt the divider never
+reached the right order from the first stuck state, because line 0 stopped toggling, so
+divider_start gave no figure (`signoff sim` of divider_start at tt).
