@@ -235,7 +235,8 @@ it, because drive_spread_ps already fails at ss_cold, ss_hot and ff_split withou
 fault can catch nothing that signoff counts. It stays in, listed in signoff/pending, and a second
 fault now plants a slip on a row that passes: the switch PMOS drawn at standard threshold, which
 raised sleep current at ff_hot from 0.13 to 43.8 uA on a patched copy.
-Once the starts from sleep met divider_start at every corner, a divider slip became the fault that
+
+Once the starts from sleep met divider_start at every corner, a divider slip became a fault that
 that row counts: the Q master's instance line copied from the I master with its tie-break lines
 left unchanged (7, 3, 6, 2 instead of 0, 4, 7, 3). On a patched copy at tt the divider never
 reached the right order from the first stuck state, because line 0 stopped toggling, so
