@@ -88,9 +88,9 @@ so and the part stands in signoff/pending.
        180 degrees off until the next sleep.
      - serious
      - EN passes four flip-flops on LO_I falling before it releases the I pair, so that the
-       release reaches the master while it is opaque. The Q release is set on LO_Q falling only
-       when the I master is low, 864 ps after its last edge, and the I release is retimed once
-       more on LO_I rising before that sample. The last flip-flop of each pair is now clocked
+       release reaches the master while it is opaque. The Q release is set on the first LO_Q fall
+       after the I release, from the master node of the fourth flip-flop, so its setup and hold
+       come from the quarter-period lag of LO_Q. The last flip-flop of each pair is now clocked
        from the LO pins and its slave node is PARK, so PARK and PARKB land inside the opaque half
        period at every corner (Design failures, "Q pair started half a carrier period late at
        ss_cold").
@@ -148,8 +148,10 @@ cost) by hand arithmetic.
        ff_split it conducts 66 uA per 16-unit slice while its input is high, about 1.1 mW.
      - moderate
      - The buffer's pull-up is pfet_01v8_hvt, which cut the leak at ff_split from 66 to about 24 uA
-       per 16-unit cell while GPI is high. It still conducts, so the case stays open. The next step
-       is an input level-shifted into the VDD_PA domain with fast edges.
+       per 16-unit cell while GPI is high. It still conducts, so the case stays open. A level shift into
+       the VDD_PA domain took it to 14 to 71 nA a cell but drew 37 mW from VDD_PA and broke the
+       drain efficiency row, so it was reverted. A gate stage per cell is the next attempt (Design
+       failures, "Driver weights and switch gates").
      - drive_skew crowbar at ff_split; pa_full and pa_sleep at ff_split
    * - A decoupling capacitor behind the LO header discharges in sleep and recharges through
        20 ohm at every wake, so the ramp and not the release sets the pairs' order.
@@ -219,7 +221,8 @@ unit slice and a header on the kit's models.
      - The design's pull-up is three such devices (2.4 um), strong up and weak down as the summary
        intended, and drive_skew shows the turning-off gate leading by 8.8 to 32 ps at the five
        corners. The crossing with VDD_D above VDD_PA overlaps by 28.6 ps on the 1-unit cell's
-       rising edge and stays open, with a level-shifted path in the VDD_PA domain as the next step.
+       rising edge and stays open. The level-shifted drivers that were tried cut it to 8.3 ps, still
+       an overlap, at the cost of the drain efficiency row.
      - drive_skew at every corner (rows drive_lead_ps, drive_skew_ps, drive_crowbar_pct); the
        crossing tt_dd_above_pa in make crossings (signoff/pending)
    * - The LO filter's 24 to 33 ns time constant turns the latches' 0.65 mA start into a 13 mV step
