@@ -1,10 +1,12 @@
 import math
+from functools import partial
 
 import numpy as np
 import pytest
 
 from octant import measure, post
 from octant.measure import MeasureError
+import post_checks
 from post_checks import assert_fails
 
 P = 1 / post.FC  # carrier period
@@ -18,11 +20,7 @@ RELEASE_I = 2.5 * P / 2 + 100e-12  # default fall of PARK_I in run_wave
 RERELEASE_I = 8.5 * P / 2 + 100e-12  # last fall of PARK_I in glitch_wave
 
 
-def grid(stop, step=8e-12, seed=3):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.3, 1.7, int(1.2 * stop / step) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[: np.searchsorted(t, stop) + 1]
+grid = partial(post_checks.uneven_time, seed=3)
 
 
 def square(t, first_rise, period):

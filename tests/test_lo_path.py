@@ -1,11 +1,13 @@
 import cmath
 import math
+from functools import partial
 
 import numpy as np
 import pytest
 
 from octant import measure, post
 from octant.measure import MeasureError
+import post_checks
 from post_checks import assert_fails
 
 FR = post.FR
@@ -21,11 +23,7 @@ VDDLO_LAG = math.radians(70)
 HEADER_DROP = 3e-3
 
 
-def uneven_time(stop, step=5e-12, seed=3):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.3, 1.7, int(1.2 * stop / step) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[: np.searchsorted(t, stop) + 1]
+uneven_time = partial(post_checks.uneven_time, step=5e-12, seed=3)
 
 
 def edges_wave(t, edges, high, rise=40e-12):

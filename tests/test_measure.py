@@ -6,18 +6,12 @@ import pytest
 
 from octant import measure
 from octant.measure import MeasureError
+from post_checks import uneven_time
 
 CASES = Path(__file__).parent / "cases"
 FC = 433.92e6
 FR = FC / 20
 OMEGA = 2 * math.pi * FC
-
-
-def uneven_time(stop, step=8e-12, seed=1):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.3, 1.7, int(1.2 * stop / step) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[: np.searchsorted(t, stop) + 1]
 
 
 def write_text(tmp_path, text):

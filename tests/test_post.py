@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,7 @@ import pytest
 
 from octant import post
 from octant.mapping import commanded_vector
+import post_checks
 from post_checks import assert_fails
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,11 +21,7 @@ OMEGA = 2 * math.pi * FC
 SETTLE_TOLERANCE_NS = 0.5  # see test_measure
 
 
-def uneven_time(stop, step=8e-12, seed=2):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.3, 1.7, int(1.2 * stop / step) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[: np.searchsorted(t, stop) + 1]
+uneven_time = partial(post_checks.uneven_time, seed=2)
 
 
 def write_wave(folder, name, columns):
