@@ -1,5 +1,5 @@
 # Run in Magic batch mode with the sky130A rc file, from the repository root.
-set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
+set build [file normalize [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]]
 file mkdir $build/mag $build/gds
 cd $build/mag
 foreach stale [glob -nocomplain octant_*.mag] {
@@ -51,7 +51,7 @@ proc mcon {x y} {
 }
 
 proc via {x y top} {
-    set cuts {m2c m3c m4c m5c}
+    set cuts {via1 via2 via3 via4}
     set metals {m2 m3 m4 m5}
     for {set level 0} {$level < $top - 1} {incr level} {
         set half [expr {$level < 2 ? 0.16 : 0.2}]
@@ -174,6 +174,7 @@ rect m3 1.80 1.90 6.20 7.00
 rect mimcap 2.00 2.80 6.00 6.80
 rect mimcc 2.20 3.00 5.80 6.60
 rect m4 2.10 2.90 5.90 6.70
+rect m4 0.20 3.50 2.10 5.50
 
 pin GPI m1 0.30 5.00 0.60 5.30
 pin TOP m4 3.80 4.60 4.20 5.00
@@ -185,3 +186,301 @@ net gp m2 5.79 3.60 6.11 3.90
 net bot li 2.00 1.60 2.40 1.90
 property FIXED_BBOX "0 0 1600 1600"
 save octant_slice
+
+# DUMMY SLICE
+# GPI and the top plate both go to VSS through one stack in the corner, which keeps its third
+# metal 1.2 um from every bottom plate.
+load octant_dummy -force
+box values 0 0 0 0
+getcell octant_slice
+rect m1 5.31 5.00 7.66 5.30
+via 7.50 5.15 2
+rect m2 7.34 0.09 7.66 5.31
+via 7.50 0.25 4
+rect m4 5.90 2.90 7.70 3.30
+rect m4 7.30 0.03 7.70 3.30
+property FIXED_BBOX "0 0 1600 1600"
+save octant_dummy
+
+# DRIVERS
+# Poly runs vertically, each device finger on its own diffusion, PMOS above and NMOS below the
+# buses. Sources (and the drains of shorted dummies) run in local interconnect to the taps.
+set driver_width 9.0
+set driver_height 19.3
+set bus_y {GPIb 5.8 dummyb 6.4 MUXb 7.0 SLEEP 7.6 MUXa 8.2 dummya 8.8 GPIa 9.4}
+
+proc cut1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc finger {row gate x w gate_bus drain_bus} {
+    global bus_y
+    if {$row eq "p"} {
+        set top 18.40
+        set bottom [expr {$top - $w}]
+        set pc_y 10.0
+        set diff pdiff
+        set contact pdc
+        set tap_y 18.82
+        set outer $bottom
+    } else {
+        set bottom 0.70
+        set top [expr {$bottom + $w}]
+        set pc_y 5.2
+        set diff ndiff
+        set contact ndc
+        set tap_y 0.25
+        set outer $top
+    }
+    rect $diff $x $bottom [expr {$x + 0.75}] $top
+    foreach column {0.06 0.52} {
+        set left [expr {$x + $column}]
+        rect li $left [expr {$bottom - 0.02}] [expr {$left + 0.17}] [expr {$top + 0.02}]
+        rect $contact $left [expr {$bottom + 0.06}] [expr {$left + 0.17}] [expr {$top - 0.06}]
+    }
+    rect $gate [expr {$x + 0.30}] $bottom [expr {$x + 0.45}] $top
+
+    # gate: endcap at the tap side, poly to a contact beside the diffusion
+    set gate_left [expr {$x + 0.30}]
+    set gate_right [expr {$x + 0.45}]
+    if {$row eq "p"} {
+        rect poly $gate_left $top $gate_right [expr {$top + 0.13}]
+        rect poly $gate_left [expr {$pc_y - 0.075}] $gate_right $bottom
+    } else {
+        rect poly $gate_left [expr {$bottom - 0.13}] $gate_right $bottom
+        rect poly $gate_left $top $gate_right [expr {$pc_y + 0.075}]
+    }
+    set pad_x [expr {$x + 0.145}]
+    rect poly $pad_x [expr {$pc_y - 0.075}] $gate_right [expr {$pc_y + 0.075}]
+    polycontact $pad_x $pc_y
+    set bus [dict get $bus_y $gate_bus]
+    rect m1 [expr {$pad_x - 0.145}] [expr {min($pc_y, $bus) - 0.2}] [expr {$pad_x + 0.145}] [expr {max($pc_y, $bus) + 0.2}]
+    cut1 $pad_x $bus
+
+    # source to the tap, drain to the tap or to its bus
+    rect li [expr {$x + 0.06}] [expr {min($tap_y, $bottom)}] [expr {$x + 0.23}] [expr {max($tap_y, $top)}]
+    set drain_x [expr {$x + 0.605}]
+    if {$drain_bus eq "rail"} {
+        rect li [expr {$x + 0.52}] [expr {min($tap_y, $bottom)}] [expr {$x + 0.69}] [expr {max($tap_y, $top)}]
+    } else {
+        set contact_y [expr {$row eq "p" ? $bottom + 0.2 : $top - 0.2}]
+        mcon $drain_x $contact_y
+        set bus [dict get $bus_y $drain_bus]
+        rect m1 [expr {$drain_x - 0.145}] [expr {min($contact_y, $bus) - 0.2}] [expr {$drain_x + 0.145}] [expr {max($contact_y, $bus) + 0.2}]
+        cut1 $drain_x $bus
+    }
+}
+
+# Each entry: row, gate type, W, count, gate bus, drain bus
+set driver_devices {
+    1 {
+        p pfet 2.4 1 MUXa GPIa    p pfet 2.4 2 MUXa dummya    p pfet 2.4 2 MUXa rail
+        p pfethvt 4.5 1 GPIa rail
+        n nfetlvt 1.5 1 MUXb GPIb  n nfetlvt 1.5 2 MUXb dummyb  n nfetlvt 1.5 2 MUXb rail
+        n nfet 0.42 1 SLEEP GPIb   n nfet 2.36 1 GPIb rail
+    }
+    2 {
+        p pfet 2.4 1 MUXa GPIa    p pfet 2.4 2 MUXa dummya    p pfet 2.4 2 MUXa rail
+        n nfetlvt 1.5 1 MUXb GPIb  n nfetlvt 1.5 2 MUXb dummyb  n nfetlvt 1.5 2 MUXb rail
+        n nfet 0.42 1 SLEEP GPIb   n nfet 0.52 1 GPIb rail
+    }
+    4 {
+        p pfet 2.4 2 MUXa GPIa    p pfet 2.4 1 MUXa dummya    p pfet 2.4 2 MUXa rail
+        p pfethvt 7.77 1 GPIa rail
+        n nfetlvt 1.5 2 MUXb GPIb  n nfetlvt 1.5 1 MUXb dummyb  n nfetlvt 1.5 2 MUXb rail
+        n nfet 0.42 1 SLEEP GPIb   n nfet 4.08 1 GPIb rail
+    }
+    8 {
+        p pfet 2.4 3 MUXa GPIa    p pfet 2.4 1 MUXa dummya    p pfet 2.4 1 MUXa rail
+        p pfethvt 7.22 1 GPIa rail
+        n nfetlvt 1.5 3 MUXb GPIb  n nfetlvt 1.5 1 MUXb dummyb  n nfetlvt 1.5 1 MUXb rail
+        n nfet 0.42 1 SLEEP GPIb   n nfet 3.79 1 GPIb rail
+    }
+    16 {
+        p pfet 2.4 5 MUXa GPIa
+        n nfetlvt 1.5 5 MUXb GPIb  n nfet 1.0 1 SLEEP GPIb
+    }
+}
+
+foreach {weight devices} $driver_devices {
+    load octant_drv_w$weight -force
+    box values 0 0 0 0
+
+    # rails, taps and the VDDV well
+    rect m1 0 0.05 $driver_width 0.45
+    rect psd 0.30 0.10 [expr {$driver_width - 0.30}] 0.40
+    rect li 0.37 0.165 [expr {$driver_width - 0.37}] 0.335
+    rect psc 0.45 0.165 [expr {$driver_width - 0.45}] 0.335
+    rect mcon 0.45 0.165 [expr {$driver_width - 0.45}] 0.335
+    rect nwell 0 9.75 $driver_width 19.20
+    rect m1 0 18.60 $driver_width 19.05
+    rect nsd 0.30 18.67 [expr {$driver_width - 0.30}] 18.97
+    rect li 0.37 18.735 [expr {$driver_width - 0.37}] 18.905
+    rect nsc 0.45 18.735 [expr {$driver_width - 0.45}] 18.905
+    rect mcon 0.45 18.735 [expr {$driver_width - 0.45}] 18.905
+
+    # buses, the a and b halves joined in third metal
+    foreach {name y} $bus_y {
+        set left [expr {$name eq "SLEEP" ? 0 : 0.3}]
+        set right [expr {$name eq "SLEEP" ? $driver_width : $driver_width - 0.3}]
+        rect m2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+    foreach {net x} {dummy 7.0 MUX 7.8 GPI 8.6} {
+        set low [dict get $bus_y ${net}b]
+        set high [dict get $bus_y ${net}a]
+        via $x $low 3
+        via $x $high 3
+        rect m3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+    }
+
+    # fingers, the threshold implants grouped with a wider gap between them
+    array set next_x {p 0.35 n 0.35}
+    array set last_gate {p "" n ""}
+    foreach {row gate w count gate_bus drain_bus} $devices {
+        if {$last_gate($row) ne "" && $last_gate($row) ne $gate} {
+            set next_x($row) [expr {$next_x($row) + 0.4}]
+        }
+        for {set index 0} {$index < $count} {incr index} {
+            finger $row $gate $next_x($row) $w $gate_bus $drain_bus
+            set next_x($row) [expr {$next_x($row) + 1.05}]
+        }
+        set last_gate($row) $gate
+    }
+
+    pin MUX m2 0.3 8.05 1.0 8.35
+    pin SLEEP m2 0.3 7.45 1.0 7.75
+    pin GPI m2 0.3 9.25 1.0 9.55
+    pin VDDV m1 0.1 18.60 0.5 19.05
+    pin VSS m1 0.1 0.05 0.5 0.45
+    property FIXED_BBOX [list 0 0 [expr {int($driver_width * 200)}] [expr {int($driver_height * 200)}]]
+    save octant_drv_w$weight
+}
+
+# COMMON-CENTROID MAP
+# Interior positions (column, row) run 0 to 16 and pair through (8, 8). Cells 0 to 13 take the
+# column pairs c and 16 - c, cell 14 and the 8-unit cells share columns 7 and 9, and the
+# smaller groups sit in column 8. Everything left over is a dummy.
+array set owner {}
+for {set c 0} {$c < 7} {incr c} {
+    for {set j 0} {$j < 8} {incr j} {
+        set owner($c,$j) [expr {2 * $c}]
+        set owner([expr {16 - $c}],[expr {16 - $j}]) [expr {2 * $c}]
+        set owner($c,[expr {$j + 9}]) [expr {2 * $c + 1}]
+        set owner([expr {16 - $c}],[expr {7 - $j}]) [expr {2 * $c + 1}]
+    }
+}
+for {set j 0} {$j < 8} {incr j} {
+    set owner(7,$j) 14
+    set owner(9,[expr {16 - $j}]) 14
+    set owner(7,[expr {9 + $j}]) [expr {$j < 4 ? 18 : 22}]
+    set owner(9,[expr {7 - $j}]) [expr {$j < 4 ? 18 : 22}]
+}
+set owner(8,8) 15
+set owner(8,9) 19
+foreach {row cell} {6 17 5 17 4 21 3 21 2 16 1 20} {
+    set owner(8,$row) $cell
+    set owner(8,[expr {16 - $row}]) $cell
+}
+
+# GPI tracks: each cell present in a column gets its own second-metal track there
+set pitch 8.0
+set track_x0 0.65
+set track_step 0.5
+array set track {}
+array set track_top {}
+for {set c 0} {$c < 17} {incr c} {
+    set used {}
+    for {set j 0} {$j < 17} {incr j} {
+        if {![info exists owner($c,$j)]} continue
+        set cell $owner($c,$j)
+        if {[lsearch $used $cell] < 0} {
+            set track($c,$cell) [llength $used]
+            lappend used $cell
+        }
+        set track_top($c,$cell) $j
+    }
+}
+
+# TOP CELL
+load octant_core -force
+box values 0 0 0 0
+set channel_y0 -1.0
+set channel_step 0.8
+for {set row 0} {$row < 19} {incr row} {
+    for {set column 0} {$column < 19} {incr column} {
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $pitch}]
+        set c [expr {$column - 1}]
+        set j [expr {$row - 1}]
+        box values ${x}um ${y}um ${x}um ${y}um
+        if {[info exists owner($c,$j)]} {
+            getcell octant_slice
+            identify unit_${c}_${j}
+            set cell $owner($c,$j)
+            set track_x [expr {$x + $track_x0 + $track_step * $track($c,$cell)}]
+            via $track_x [expr {$y + 5.15}] 2
+            rect via4 [expr {$x + 0.4}] [expr {$y + 3.85}] [expr {$x + 1.6}] [expr {$y + 5.15}]
+        } else {
+            getcell octant_dummy
+            identify dummy_${column}_${row}
+        }
+    }
+}
+
+# gate tracks down to the channel under the array
+foreach key [array names track] {
+    lassign [split $key ,] c cell
+    set track_x [expr {($c + 1) * $pitch + $track_x0 + $track_step * $track($key)}]
+    set top [expr {($track_top($key) + 1) * $pitch + 5.37}]
+    set bottom [expr {$channel_y0 - $channel_step * $cell}]
+    rect m2 [expr {$track_x - 0.13}] [expr {$bottom - 0.22}] [expr {$track_x + 0.13}] $top
+    via $track_x $bottom 3
+    lappend channel_x($cell) $track_x
+}
+set driver_top [expr {$channel_y0 - $channel_step * 22 - 1.5}]
+for {set cell 0} {$cell < 23} {incr cell} {
+    set y [expr {$channel_y0 - $channel_step * $cell}]
+    set riser [expr {($cell - 2) * $pitch + 4.5}]
+    rect m2 [expr {$riser - 0.13}] $driver_top [expr {$riser + 0.13}] [expr {$y + 0.22}]
+    via $riser $y 3
+    lappend channel_x($cell) $riser
+    set xs [lsort -real $channel_x($cell)]
+    rect m3 [expr {[lindex $xs 0] - 0.22}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.22}] [expr {$y + 0.2}]
+    net gpi$cell m3 [expr {$riser - 0.2}] [expr {$y - 0.2}] [expr {$riser + 0.2}] [expr {$y + 0.2}]
+}
+
+# RF_TOP: a fifth-metal strip over every row, joined at both sides of the array
+set side [expr {19 * $pitch}]
+for {set row 1} {$row < 18} {incr row} {
+    set y [expr {$row * $pitch}]
+    rect m5 0 [expr {$y + 3.0}] $side [expr {$y + 6.6}]
+}
+rect m5 0 11.0 3.6 142.6
+rect m5 [expr {$side - 3.6}] 11.0 $side 142.6
+pin RF_TOP m5 0 70.0 3.6 74.0
+
+# supply straps: second-metal rings around three sides, fed by the first-metal rails of every row
+set straps {VSS 0.25 2.0 VPA 3.275 5.0 VDD_D 7.35 8.0}
+set index 0
+foreach {name rail_y offset} {VSS 0.25 0 VPA 3.275 1 VDD_D 7.35 2} {
+    set inner [expr {1.0 + 3.0 * $offset}]
+    set outer [expr {$inner + 2.0}]
+    set top_inner [expr {$side + $inner}]
+    rect m2 [expr {-$outer}] 0 [expr {-$inner}] [expr {$side + $outer}]
+    rect m2 [expr {$side + $inner}] 0 [expr {$side + $outer}] [expr {$side + $outer}]
+    rect m2 [expr {-$outer}] [expr {$side + $inner}] [expr {$side + $outer}] [expr {$side + $outer}]
+    for {set row 0} {$row < 19} {incr row} {
+        set y [expr {$row * $pitch + $rail_y}]
+        set half [expr {$name eq "VPA" ? 0.225 : 0.2}]
+        rect m1 [expr {-$outer}] [expr {$y - $half}] 0 [expr {$y + $half}]
+        rect m1 $side [expr {$y - $half}] [expr {$side + $outer}] [expr {$y + $half}]
+        foreach x [list [expr {-$inner - 0.5}] [expr {-$outer + 0.5}] [expr {$side + $inner + 0.5}] [expr {$side + $outer - 0.5}]] {
+            via $x $y 2
+        }
+    }
+    pin $name m2 [expr {-$outer}] 70.0 [expr {-$inner}] 72.0
+}
+
+save octant_core
+gds write $build/gds/octant_core.gds
+quit -noprompt
