@@ -438,10 +438,29 @@ foreach key [array names track] {
     lappend channel_x($cell) $track_x
 }
 set driver_top [expr {$channel_y0 - $channel_step * 22 - 1.5}]
+set driver_bottom [expr {$driver_top - $driver_height}]
+set array_side [expr {19 * $pitch}]
+set driver_x0 [expr {($array_side - 23 * $driver_width) / 2.0}]
+
+# The riser from each driver keeps out of the gate tracks of the columns above it.
+proc riser_x {cell} {
+    global driver_x0 driver_width pitch
+    set best ""
+    for {set step 5} {$step <= 85} {incr step} {
+        set x [expr {$driver_x0 + $cell * $driver_width + $step * 0.1}]
+        set offset [expr {$x - $pitch * floor($x / $pitch)}]
+        set clear [expr {$x < $pitch - 0.5 || $x > 18 * $pitch + 0.5 || ($offset > 4.0 && $offset < 7.6)}]
+        if {$clear && ($best eq "" || abs($step - 45) < abs($beststep - 45))} {
+            set best $x
+            set beststep $step
+        }
+    }
+    return $best
+}
 for {set cell 0} {$cell < 23} {incr cell} {
     set y [expr {$channel_y0 - $channel_step * $cell}]
-    set riser [expr {($cell - 2) * $pitch + 4.5}]
-    rect m2 [expr {$riser - 0.13}] $driver_top [expr {$riser + 0.13}] [expr {$y + 0.22}]
+    set riser [riser_x $cell]
+    rect m2 [expr {$riser - 0.13}] [expr {$driver_bottom + 9.25}] [expr {$riser + 0.13}] [expr {$y + 0.22}]
     via $riser $y 3
     lappend channel_x($cell) $riser
     set xs [lsort -real $channel_x($cell)]
@@ -457,11 +476,8 @@ for {set row 1} {$row < 18} {incr row} {
 }
 rect m5 0 11.0 3.6 142.6
 rect m5 [expr {$side - 3.6}] 11.0 $side 142.6
-pin RF_TOP m5 0 70.0 3.6 74.0
 
 # supply straps: second-metal rings around three sides, fed by the first-metal rails of every row
-set straps {VSS 0.25 2.0 VPA 3.275 5.0 VDD_D 7.35 8.0}
-set index 0
 foreach {name rail_y offset} {VSS 0.25 0 VPA 3.275 1 VDD_D 7.35 2} {
     set inner [expr {1.0 + 3.0 * $offset}]
     set outer [expr {$inner + 2.0}]
@@ -478,8 +494,39 @@ foreach {name rail_y offset} {VSS 0.25 0 VPA 3.275 1 VDD_D 7.35 2} {
             via $x $y 2
         }
     }
-    pin $name m2 [expr {-$outer}] 70.0 [expr {-$inner}] 72.0
 }
+
+# driver row under the channel
+set weights {16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 1 2 4 8 1 2 4 8}
+for {set cell 0} {$cell < 23} {incr cell} {
+    set x [expr {$driver_x0 + $cell * $driver_width}]
+    box values ${x}um ${driver_bottom}um ${x}um ${driver_bottom}um
+    getcell octant_drv_w[lindex $weights $cell]
+    identify driver_$cell
+}
+
+# driver VSS joined to the array's strap through fourth metal
+rect m1 -2.72 0.03 -1.28 0.52
+via -2.0 0.3 4
+set rail [expr {$driver_bottom + 0.25}]
+via -2.0 $rail 4
+rect m4 -2.2 $rail -1.8 0.3
+
+# PORTS
+for {set cell 0} {$cell < 23} {incr cell} {
+    set x [expr {$driver_x0 + $cell * $driver_width}]
+    rect m2 [expr {$x + 0.3}] [expr {$driver_bottom + 8.05}] [expr {$x + 1.0}] [expr {$driver_bottom + 8.35}]
+    pin MUX$cell m2 [expr {$x + 0.3}] [expr {$driver_bottom + 8.05}] [expr {$x + 1.0}] [expr {$driver_bottom + 8.35}]
+}
+set x $driver_x0
+rect m2 [expr {$x + 0.3}] [expr {$driver_bottom + 7.45}] [expr {$x + 1.0}] [expr {$driver_bottom + 7.75}]
+pin SLEEP m2 [expr {$x + 0.3}] [expr {$driver_bottom + 7.45}] [expr {$x + 1.0}] [expr {$driver_bottom + 7.75}]
+pin RF_TOP m5 0 70.0 3.6 74.0
+rect m1 [expr {$x + 0.1}] [expr {$driver_bottom + 18.60}] [expr {$x + 0.5}] [expr {$driver_bottom + 19.05}]
+pin VDDV m1 [expr {$x + 0.1}] [expr {$driver_bottom + 18.60}] [expr {$x + 0.5}] [expr {$driver_bottom + 19.05}]
+pin VDD_D m2 -9.0 70.0 -7.0 72.0
+pin VPA m2 -6.0 70.0 -4.0 72.0
+pin VSS m2 -3.0 70.0 -1.0 72.0
 
 save octant_core
 gds write $build/gds/octant_core.gds
