@@ -10,7 +10,7 @@ include mk/logic.mk
 
 SELECTS := $(patsubst %,$(BUILD)/benches/select_%.inc,full phase backoff all)
 
-.PHONY: all netlists benches spice-current test signoff check clean setup mismatch crossings
+.PHONY: all netlists benches spice-current test signoff check clean setup mismatch crossings layout layout-png
 
 all: netlists benches spice-current
 
@@ -36,6 +36,25 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# LAYOUT
+# Magic writes its cells under $(BUILD)/mag and the GDS, which is never committed. Its console
+# output is shown only when no GDS comes out, because a Tcl error in batch mode still exits 0.
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+layout: $(BUILD)/gds/octant_core.gds
+
+$(BUILD)/gds/octant_core.gds: layout/octant_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/octant_core.tcl > $(BUILD)/gds/magic.log 2>&1 </dev/null
+	@test -s $@ || { cat $(BUILD)/gds/magic.log; exit 1; }
+
+layout-png: doc/octant_core.png
+
+doc/octant_core.png: $(BUILD)/gds/octant_core.gds tools/layout_png.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tools/layout_png.py $< $@
 
 # LONGER SWEEPS
 # Outside CI. Each writes a record under results/, failures too.
