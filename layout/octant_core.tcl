@@ -320,12 +320,15 @@ foreach {weight devices} $driver_devices {
     rect mcon 0.45 18.735 [expr {$driver_width - 0.45}] 18.905
 
     # buses, the a and b halves joined in third metal
+    set has_dummy [expr {[lsearch $devices dummya] >= 0}]
     foreach {name y} $bus_y {
+        if {!$has_dummy && [string match dummy* $name]} continue
         set left [expr {$name eq "SLEEP" ? 0 : 0.3}]
         set right [expr {$name eq "SLEEP" ? $driver_width : $driver_width - 0.3}]
         rect m2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     }
     foreach {net x} {dummy 7.0 MUX 7.8 GPI 8.6} {
+        if {!$has_dummy && $net eq "dummy"} continue
         set low [dict get $bus_y ${net}b]
         set high [dict get $bus_y ${net}a]
         via $x $low 3
@@ -442,12 +445,19 @@ set driver_bottom [expr {$driver_top - $driver_height}]
 set array_side [expr {19 * $pitch}]
 set driver_x0 [expr {($array_side - 23 * $driver_width) / 2.0}]
 
+# Drivers of the small cells sit in the middle, under column 8 where their units are.
+set index 0
+foreach cell {0 1 2 3 4 5 6 18 17 16 15 14 19 20 21 22 7 8 9 10 11 12 13} {
+    set slot($cell) $index
+    incr index
+}
+
 # The riser from each driver keeps out of the gate tracks of the columns above it.
 proc riser_x {cell} {
-    global driver_x0 driver_width pitch
+    global driver_x0 driver_width pitch slot
     set best ""
     for {set step 5} {$step <= 85} {incr step} {
-        set x [expr {$driver_x0 + $cell * $driver_width + $step * 0.1}]
+        set x [expr {$driver_x0 + $slot($cell) * $driver_width + $step * 0.1}]
         set offset [expr {$x - $pitch * floor($x / $pitch)}]
         set clear [expr {$x < $pitch - 0.5 || $x > 18 * $pitch + 0.5 || ($offset > 4.0 && $offset < 7.6)}]
         if {$clear && ($best eq "" || abs($step - 45) < abs($beststep - 45))} {
@@ -499,7 +509,7 @@ foreach {name rail_y offset} {VSS 0.25 0 VPA 3.275 1 VDD_D 7.35 2} {
 # driver row under the channel
 set weights {16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 1 2 4 8 1 2 4 8}
 for {set cell 0} {$cell < 23} {incr cell} {
-    set x [expr {$driver_x0 + $cell * $driver_width}]
+    set x [expr {$driver_x0 + $slot($cell) * $driver_width}]
     box values ${x}um ${driver_bottom}um ${x}um ${driver_bottom}um
     getcell octant_drv_w[lindex $weights $cell]
     identify driver_$cell
@@ -514,7 +524,7 @@ rect m4 -2.2 $rail -1.8 0.3
 
 # PORTS
 for {set cell 0} {$cell < 23} {incr cell} {
-    set x [expr {$driver_x0 + $cell * $driver_width}]
+    set x [expr {$driver_x0 + $slot($cell) * $driver_width}]
     rect m2 [expr {$x + 0.3}] [expr {$driver_bottom + 8.05}] [expr {$x + 1.0}] [expr {$driver_bottom + 8.35}]
     pin MUX$cell m2 [expr {$x + 0.3}] [expr {$driver_bottom + 8.05}] [expr {$x + 1.0}] [expr {$driver_bottom + 8.35}]
 }
