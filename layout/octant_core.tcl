@@ -1,4 +1,3 @@
-# Run in Magic batch mode with the sky130A rc file, from the repository root.
 set build [file normalize [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]]
 file mkdir $build/mag $build/gds
 cd $build/mag
@@ -6,7 +5,6 @@ foreach stale [glob -nocomplain octant_*.mag] {
     file delete $stale
 }
 drc off
-snap internal
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -24,7 +22,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Horizontal gate across a strip of diffusion: source row below, drain row above.
+# horizontal gate over a strip of diffusion, source row below and drain row above
 proc mos {gate diff contact x1 x2 y} {
     rect $diff $x1 $y $x2 [expr {$y + 0.75}]
     foreach row {0.06 0.52} {
@@ -35,7 +33,7 @@ proc mos {gate diff contact x1 x2 y} {
     rect $gate $x1 [expr {$y + 0.30}] $x2 [expr {$y + 0.45}]
 }
 
-# Poly pad with its contact and a first-metal landing, centred on (x, y)
+# poly pad with its contact and a first-metal landing
 proc polycontact {x y} {
     rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -44,12 +42,13 @@ proc polycontact {x y} {
     rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
-# Local interconnect to first metal, and first metal up to metal n
+# local interconnect to first metal
 proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
+# first metal up to metal top
 proc via {x y top} {
     set cuts {via1 via2 via3 via4}
     set metals {m2 m3 m4 m5}
@@ -89,7 +88,7 @@ rect li 0.37 7.285 7.63 7.455
 rect nsc 0.45 7.285 7.55 7.455
 rect mcon 0.45 7.285 7.55 7.455
 
-# NMOS row: MNS (bot), MNN (gn), MNB (gp)
+# NMOS row with MNS, MNN and MNB
 mos nfet ndiff ndc 0.50 2.90 0.70
 mos nfet ndiff ndc 3.40 3.82 0.70
 mos nfet ndiff ndc 4.20 4.62 0.70
@@ -134,7 +133,7 @@ rect m2 4.99 0.91 5.31 5.31
 via 5.15 5.15 2
 rect m1 0.30 5.00 5.31 5.30
 
-# VPA well: MPS switch, MPB buffer of three 0.8 um devices
+# MPS and the three MPB devices in the VPA well
 mos pfethvt pdiff pdc 1.00 6.00 2.10
 rect poly 0.87 2.40 1.00 2.55
 rect poly 6.00 2.40 6.33 2.55
@@ -161,7 +160,7 @@ rect m1 3.50 4.15 3.80 4.72
 rect m1 4.29 3.92 5.31 4.21
 via 5.15 4.00 2
 
-# VDD_D well: MPN, gn on the drain row below, VDD_D on the source row above
+# MPN in the VDD_D well
 mos pfethvt pdiff pdc 1.00 1.80 6.20
 rect poly 0.68 6.50 1.00 6.65
 rect poly 1.80 6.50 1.93 6.65
@@ -178,7 +177,7 @@ rect m4 0.20 3.50 2.10 5.50
 
 pin GPI m1 0.30 5.00 0.60 5.30
 pin TOP m4 3.80 4.60 4.20 5.00
-pin VDD_D m1 0.10 7.10 0.50 7.50
+pin VDD_D m1 0.10 7.15 0.50 7.55
 pin VPA m1 0.10 3.05 0.50 3.50
 pin VSS m1 0.10 0.05 0.50 0.45
 net gn m2 3.59 2.00 3.91 2.30
@@ -188,8 +187,8 @@ property FIXED_BBOX "0 0 1600 1600"
 save octant_slice
 
 # DUMMY SLICE
-# GPI and the top plate both go to VSS through one stack in the corner, which keeps its third
-# metal 1.2 um from every bottom plate.
+# GPI and the top plate go to VSS through one stack in the corner, so that its third metal
+# stays 1.2 um from every bottom plate (capm.2b_a).
 load octant_dummy -force
 box values 0 0 0 0
 getcell octant_slice
@@ -222,7 +221,6 @@ proc finger {row gate x w gate_bus drain_bus} {
         set diff pdiff
         set contact pdc
         set tap_y 18.82
-        set outer $bottom
     } else {
         set bottom 0.70
         set top [expr {$bottom + $w}]
@@ -230,7 +228,6 @@ proc finger {row gate x w gate_bus drain_bus} {
         set diff ndiff
         set contact ndc
         set tap_y 0.25
-        set outer $top
     }
     rect $diff $x $bottom [expr {$x + 0.75}] $top
     foreach column {0.06 0.52} {
@@ -240,7 +237,7 @@ proc finger {row gate x w gate_bus drain_bus} {
     }
     rect $gate [expr {$x + 0.30}] $bottom [expr {$x + 0.45}] $top
 
-    # gate: endcap at the tap side, poly to a contact beside the diffusion
+    # endcap at the tap side, poly out to a contact beside the source
     set gate_left [expr {$x + 0.30}]
     set gate_right [expr {$x + 0.45}]
     if {$row eq "p"} {
@@ -385,8 +382,9 @@ foreach {row cell} {6 17 5 17 4 21 3 21 2 16 1 20} {
     set owner(8,[expr {16 - $row}]) $cell
 }
 
-# GPI tracks: each cell present in a column gets its own second-metal track there
+# one second-metal GPI track in a column for every cell with units there
 set pitch 8.0
+set array_side [expr {19 * $pitch}]
 set track_x0 0.65
 set track_step 0.5
 array set track {}
@@ -442,7 +440,6 @@ foreach key [array names track] {
 }
 set driver_top [expr {$channel_y0 - $channel_step * 22 - 1.5}]
 set driver_bottom [expr {$driver_top - $driver_height}]
-set array_side [expr {19 * $pitch}]
 set driver_x0 [expr {($array_side - 23 * $driver_width) / 2.0}]
 
 # Drivers of the small cells sit in the middle, under column 8 where their units are.
@@ -478,29 +475,27 @@ for {set cell 0} {$cell < 23} {incr cell} {
     net gpi$cell m3 [expr {$riser - 0.2}] [expr {$y - 0.2}] [expr {$riser + 0.2}] [expr {$y + 0.2}]
 }
 
-# RF_TOP: a fifth-metal strip over every row, joined at both sides of the array
-set side [expr {19 * $pitch}]
+# RF_TOP strips in fifth metal over every row, joined at both sides
 for {set row 1} {$row < 18} {incr row} {
     set y [expr {$row * $pitch}]
-    rect m5 0 [expr {$y + 3.0}] $side [expr {$y + 6.6}]
+    rect m5 0 [expr {$y + 3.0}] $array_side [expr {$y + 6.6}]
 }
 rect m5 0 11.0 3.6 142.6
-rect m5 [expr {$side - 3.6}] 11.0 $side 142.6
+rect m5 [expr {$array_side - 3.6}] 11.0 $array_side 142.6
 
-# supply straps: second-metal rings around three sides, fed by the first-metal rails of every row
+# supply straps in second metal on three sides, fed by the first-metal rails of every row
 foreach {name rail_y offset} {VSS 0.25 0 VPA 3.275 1 VDD_D 7.35 2} {
     set inner [expr {1.0 + 3.0 * $offset}]
     set outer [expr {$inner + 2.0}]
-    set top_inner [expr {$side + $inner}]
-    rect m2 [expr {-$outer}] 0 [expr {-$inner}] [expr {$side + $outer}]
-    rect m2 [expr {$side + $inner}] 0 [expr {$side + $outer}] [expr {$side + $outer}]
-    rect m2 [expr {-$outer}] [expr {$side + $inner}] [expr {$side + $outer}] [expr {$side + $outer}]
+    rect m2 [expr {-$outer}] 0 [expr {-$inner}] [expr {$array_side + $outer}]
+    rect m2 [expr {$array_side + $inner}] 0 [expr {$array_side + $outer}] [expr {$array_side + $outer}]
+    rect m2 [expr {-$outer}] [expr {$array_side + $inner}] [expr {$array_side + $outer}] [expr {$array_side + $outer}]
     for {set row 0} {$row < 19} {incr row} {
         set y [expr {$row * $pitch + $rail_y}]
         set half [expr {$name eq "VPA" ? 0.225 : 0.2}]
         rect m1 [expr {-$outer}] [expr {$y - $half}] 0 [expr {$y + $half}]
-        rect m1 $side [expr {$y - $half}] [expr {$side + $outer}] [expr {$y + $half}]
-        foreach x [list [expr {-$inner - 0.5}] [expr {-$outer + 0.5}] [expr {$side + $inner + 0.5}] [expr {$side + $outer - 0.5}]] {
+        rect m1 $array_side [expr {$y - $half}] [expr {$array_side + $outer}] [expr {$y + $half}]
+        foreach x [list [expr {-$inner - 0.5}] [expr {-$outer + 0.5}] [expr {$array_side + $inner + 0.5}] [expr {$array_side + $outer - 0.5}]] {
             via $x $y 2
         }
     }
