@@ -6,18 +6,28 @@ foreach stale [glob -nocomplain octant_*.mag] {
 }
 drc off
 
+proc place_box {x1 y1 x2 y2} {
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    place_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc net {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    place_box $x1 $y1 $x2 $y2
     label $name FreeSans 0.2um 0 0 0 c $layer
 }
 
+# FIXED_BBOX is read in lambda (10 nm) by this Magic, not in internal units of 5 nm as box
+# values gives them, so it is set from microns here.
+proc boundary {width height} {
+    property FIXED_BBOX [list 0 0 [expr {round($width * 100)}] [expr {round($height * 100)}]]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    place_box $x1 $y1 $x2 $y2
     label $name FreeSans 0.2um 0 0 0 c $layer
     port make
 }
@@ -183,7 +193,7 @@ pin VSS m1 0.10 0.05 0.50 0.45
 net gn m2 3.59 2.00 3.91 2.30
 net gp m2 5.79 3.60 6.11 3.90
 net bot li 2.00 1.60 2.40 1.90
-property FIXED_BBOX "0 0 1600 1600"
+boundary 8 8
 save octant_slice
 
 # DUMMY SLICE
@@ -198,7 +208,7 @@ rect m2 7.34 0.09 7.66 5.31
 via 7.50 0.25 4
 rect m4 5.90 2.90 7.70 3.30
 rect m4 7.30 0.03 7.70 3.30
-property FIXED_BBOX "0 0 1600 1600"
+boundary 8 8
 save octant_dummy
 
 # DRIVERS
@@ -352,7 +362,7 @@ foreach {weight devices} $driver_devices {
     pin GPI m2 0.3 9.25 1.0 9.55
     pin VDDV m1 0.1 18.60 0.5 19.05
     pin VSS m1 0.1 0.05 0.5 0.45
-    property FIXED_BBOX [list 0 0 [expr {int($driver_width * 200)}] [expr {int($driver_height * 200)}]]
+    boundary $driver_width $driver_height
     save octant_drv_w$weight
 }
 
