@@ -21,9 +21,10 @@ $(BUILD)/benches/select_%.inc: tools/make_selects.py octant/mapping.py
 	$(PYTHON) tools/make_selects.py $* $@
 
 # GENERATED NETLISTS
-# The array, top level and bench instance are committed; this only checks they are current.
+# The array, top level, drawn core and bench instance are committed; this only checks they are current.
 spice-current:
 	$(PYTHON) tools/make_array.py --check
+	$(PYTHON) tools/make_core.py --check
 
 test: all
 	$(PYTHON) -m pytest -q tests

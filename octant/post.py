@@ -37,6 +37,7 @@ SEGMENTS = (("latch", "ph2", "I master to line 2"), ("line", "mux", "tap and tra
             ("driver", "gn", "driver"))
 WEIGHTS = (1, 2, 4, 8, 16)
 MIN_SUPPLY = 1.0            # V, below this a supply column is taken as dead
+CORE_FLAT_DB = 0.1          # carrier drift allowed between the halves of the core's window
 START_CONFIRM_PERIODS = 2
 
 
@@ -497,6 +498,43 @@ def divider_start(args):
     return figures
 
 
+# CORE
+
+def core_full(args):
+    if args.periods < 2 or args.periods % 2:
+        raise BenchFailure(f"--periods must be even, so that the window splits into two halves, got {args.periods}")
+    wave = load("wave.txt", ["vout", "ppa", "pdd"])
+    t = wave["time"]
+    stop = window_end(args.start, args.periods)
+    half = args.periods // 2
+
+    pout = measure.phasor_power(measure.tone(t, wave["vout"], FC, args.start, args.periods), LOAD)
+    if measure.dbm(pout) < NO_CARRIER_DBM:
+        raise BenchFailure(f"no carrier, {measure.dbm(pout):.1f} dBm at the load")
+
+    # The core switches from the first edge with the network at rest, so the window must lie past
+    # the network's ring-up. Its two halves are compared to catch a window that starts too early.
+    first = abs(measure.tone(t, wave["vout"], FC, args.start, half))
+    second = abs(measure.tone(t, wave["vout"], FC, window_end(args.start, half), half))
+    drift_db = 20 * math.log10(second / first) if min(first, second) > 0 else math.inf
+    if abs(drift_db) > CORE_FLAT_DB:
+        raise BenchFailure(f"output still settling, the carrier moves {drift_db:+.2f} dB between the halves "
+                           f"of the window, limit {CORE_FLAT_DB} dB")
+
+    ppa = measure.mean(t, wave["ppa"], args.start, stop)
+    pdd = measure.mean(t, wave["pdd"], args.start, stop)
+    if not pdd > 0:
+        raise BenchFailure(f"VDD_D power is {1e3 * pdd:.4g} mW, the drivers must draw power")
+
+    return {
+        "pout_dbm": measure.dbm(pout),
+        "de_pct": 100 * measure.drain_efficiency(pout, ppa),
+        "vdd_d_mw": 1e3 * pdd,
+        "pa_mw": 1e3 * ppa,
+        "drift_db": drift_db,
+    }
+
+
 # COMMAND LINE
 
 def time_list(text):
@@ -559,6 +597,11 @@ def parser():
     bench.add_argument("--start", type=float, required=True)
     bench.add_argument("--periods", type=int, required=True)
     bench.set_defaults(run=drive_skew)
+
+    bench = benches.add_parser("core_full")
+    bench.add_argument("--start", type=float, required=True)
+    bench.add_argument("--periods", type=int, required=True)
+    bench.set_defaults(run=core_full)
 
     bench = benches.add_parser("divider_start")
     bench.add_argument("--vdd", type=float, required=True)
