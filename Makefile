@@ -29,8 +29,19 @@ spice-current:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# The configurations run side by side, because the whole-circuit check leaves cores idle in its
+# last long runs. Each log is printed whole once every run has ended.
+signoff: all layout
+	@mkdir -p $(BUILD)/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.rc; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(BUILD)/logs/$$name.log; \
+	  test "$$(cat $(BUILD)/logs/$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 check: test signoff
 	@echo "signoff/pending:"; cat signoff/pending
@@ -72,9 +83,9 @@ crossings: all
 	@cat $(BUILD)/crossings/spec/table.md
 
 # SET-UP
-# The EDA tools (ngspice, xschem, Icarus, signoff) come with the machine; setup checks that they
+# The EDA tools (ngspice, xschem, Icarus, Magic, Netgen, KLayout, signoff) come with the machine; setup checks that they
 # are there and installs the Python packages that the measurements and tests import.
-TOOLS := ngspice xschem iverilog vvp signoff
+TOOLS := ngspice xschem iverilog vvp magic netgen klayout signoff
 setup:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@command -v make >/dev/null

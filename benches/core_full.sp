@@ -64,7 +64,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out vdd_core vpa_core i(vsupply_d) i(vsupply_pa)
-tran 20p 34n
+tran 20p 19.5n
 let vout = v(out)
 let ppa = -v(vpa_core)*i(vsupply_pa)
 let pdd = -v(vdd_core)*i(vsupply_d)

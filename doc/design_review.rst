@@ -175,14 +175,20 @@ cost) by hand arithmetic.
        5 ps budget.
      - moderate
      - The gate wire estimates were redrawn from a common-centroid floorplan, and drive_skew moves
-       onto the extracted core once it is drawn.
-     - drive_skew at every corner now; on the extracted core at ss_hot and ss_cold once the core is
-       drawn (drawn_array in signoff/pending)
+       onto the extracted core. The drawn core puts the 1-unit cells' units 114 to 125 um from
+       their drivers, and its extracted gate nets are 30 fF for a 1-unit cell and 104 to 123 fF for
+       a 16-unit cell, against estimates of 12.8 and 53 fF, so the small drivers must be sized
+       again against the extracted loads.
+     - drive_skew at every corner now; on the extracted core at ss_hot and ss_cold once the models
+       configuration lists it (drawn_array in signoff/pending)
    * - The extracted core has about 2,400 MOSFETs against 1,400, so CI would grow to an estimated
        80 minutes, and KLU in the global [spice] options breaks the model's .noise run.
      - moderate
      - Solver settings are chosen deck by deck against the default settings, and windows are
-       trimmed (Simulation notes, "Solver settings and windows").
+       trimmed (Simulation notes, "Solver settings and windows"). The drawn core has 3,155 MOSFETs,
+       728 of them in the 91 dummies, and its 34 ns core_full run took 12.4 minutes a corner, so a
+       gate stage per cell and dummies without transistors are weighed before the whole-circuit
+       benches move onto it.
      - CI wall time and each bench's CPU time in the README
    * - The pa_wake record ended 31 ns after EN, and its final value was the last three periods of
        that record, so a slow tail was judged against an unsettled value.

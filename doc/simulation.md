@@ -36,6 +36,7 @@ Windows:
 | pa_full | 8 carrier periods from 25 ns, 43.6 ns record | 8 periods from 40 ns, 58.5 ns record | The window moved later, not shorter. At tt (commit 0901da0, hand run extended to 150 ns) VDD_D power from 25 ns read 8.96 mW against 9.47 mW at 120 ns without the initial condition, 9.36 mW with it, and 9.41 mW from 40 ns with it (0.6 % low). Output power and drain efficiency moved by under 0.001 dB and 0.003 point. |
 | pa_phase | eight lines, 10 ns settling and two periods each, 133 ns | unchanged | A schedule that returned to each line from its neighbour with 4 ns of settling (88 ns record) read 0.371 deg at tt against 0.034 deg, because each change of line excites the output network differently (hand run, first cut). The network's envelope time constant, about 1.4 ns, needs the 10 ns. |
 | pa_function | eight symbols at 27.12 MHz, 297 ns | unchanged | Eight sectors at the symbol rate leave nothing to trim. |
+| core_full (octant_core alone) | 8 carrier periods from 15 ns, 34 ns record | 4 periods from 10 ns, 19.5 ns record | The core has no LO supply to settle. From the waveforms of the first run on the extracted core (`signoff run` of signoff/octant_core.toml on commit e81a66d, all five corners), 4 periods from 10 ns gave the figures of 8 periods from 15 ns within 0.0001 dB, 0.0014 point of drain efficiency and 0.001 % of VDD_D power. That run took 12.4 minutes. |
 
 The steady-state benches (pa_full, pa_phase, pa_ripple, pa_function, pa_backoff) start the LO
 supply's capacitor at 0.99 VDD_D by `.ic`, the level that the latches' current holds it at in
