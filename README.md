@@ -52,8 +52,9 @@ GDS into build/gds, and `make layout-png` redraws doc/octant_core.png (KLayout).
 ![octant_core](doc/octant_core.png)
 
 The whole-circuit benches still simulate the schematic cells with estimated gate wiring. The
-extracted gate nets are larger than that estimate: 30 fF for a 1-unit cell against 12.8 fF, and 104
-to 123 fF for a 16-unit cell against 53 fF (Magic C-only extraction of commit b510a7c, per net including the in-slice wiring).
+extracted gate nets are larger than that estimate: 30 fF for a 1-unit cell against 12.8 fF, and
+104 to 123 fF for a 16-unit cell against 53 fF (Magic C-only extraction of commit b510a7c, per net
+including the in-slice wiring).
 
 ## Results
 
