@@ -129,6 +129,7 @@ level, so that its 24 ns settling stays out of their windows (Simulation notes).
 | lo_path | divider, LO supply, taps, one multiplexer, driver and 16-unit slice at ss_cold under the 21.696 MHz ripple: delay modulation of the path and of each segment, VDDLO, and each latch's delay from the LO edge that caused it |
 | divider_start | enable network and divider alone, started from each latch stuck with both outputs at one level, from sleep with EN at four offsets and through two EN glitches of 0.92 ns: time from the release to the right order of the eight lines, and each pair's park margins |
 | drive_skew | one cell of each weight fed from one phase line: delay spread between weights, NMOS to PMOS gate lead and gap on both edges, crowbar charge |
+| core_full | octant_core alone at full code, its 23 driver inputs fed through 2.2 kohm (a kit inverter's output) at 433.92 MHz: output power, drain efficiency and VDD_D power, on the extracted core in signoff/octant_core.toml |
 | decoder_bench, decoder_reset | the decoder RTL in Icarus over every code against the Python mapping, and unknown outputs after reset |
 
 ## Using it
