@@ -241,3 +241,7 @@ that row counts: the Q master's instance line copied from the I master with its 
 left unchanged (7, 3, 6, 2 instead of 0, 4, 7, 3). On a patched copy at tt the divider never
 reached the right order from the first stuck state, because line 0 stopped toggling, so
 divider_start gave no figure (`signoff sim` of divider_start at tt).
+In the clean-clone CI run of commit b2ac8c9 the fault check did not count it: a run that gives no
+value is an error to signoff, not a failed row, so a slip that stops the divider outright is no
+catch. It stays in, listed in signoff/pending, until a divider slip that slows the start past
+5 ns without stopping it is found.
