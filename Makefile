@@ -29,8 +29,7 @@ spice-current:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, because the whole-circuit check leaves cores idle in its
-# last long runs. Each log is printed whole once every run has ended.
+# The configurations run side by side, and each log is printed whole once every run has ended.
 signoff: all layout
 	@mkdir -p $(BUILD)/logs
 	@for config in $(CONFIGS); do \
@@ -83,8 +82,9 @@ crossings: all
 	@cat $(BUILD)/crossings/spec/table.md
 
 # SET-UP
-# The EDA tools (ngspice, xschem, Icarus, Magic, Netgen, KLayout, signoff) come with the machine; setup checks that they
-# are there and installs the Python packages that the measurements and tests import.
+# The EDA tools (ngspice, xschem, Icarus, Magic, Netgen, KLayout, signoff) come with the machine.
+# setup checks that they are there and installs the Python packages that the measurements and
+# tests import.
 TOOLS := ngspice xschem iverilog vvp magic netgen klayout signoff
 setup:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
