@@ -60,7 +60,8 @@ def window_end(start, periods):
 
 # OUTPUT STAGE
 
-def pa_full(args):
+def full_code(args):
+    """Output power and supply powers over the window, shared by the whole-circuit and core benches."""
     wave = load("wave.txt", ["vout", "ppa", "pdd"])
     t = wave["time"]
     stop = window_end(args.start, args.periods)
@@ -71,12 +72,17 @@ def pa_full(args):
     ppa = measure.mean(t, wave["ppa"], args.start, stop)
     pdd = measure.mean(t, wave["pdd"], args.start, stop)
 
-    return {
+    figures = {
         "pout_dbm": measure.dbm(pout),
         "de_pct": 100 * measure.drain_efficiency(pout, ppa),
         "vdd_d_mw": 1e3 * pdd,
         "pa_mw": 1e3 * ppa,
     }
+    return figures, t, wave
+
+
+def pa_full(args):
+    return full_code(args)[0]
 
 
 def pa_phase(args):
@@ -503,14 +509,8 @@ def divider_start(args):
 def core_full(args):
     if args.periods < 2 or args.periods % 2:
         raise BenchFailure(f"--periods must be even, so that the window splits into two halves, got {args.periods}")
-    wave = load("wave.txt", ["vout", "ppa", "pdd"])
-    t = wave["time"]
-    stop = window_end(args.start, args.periods)
+    figures, t, wave = full_code(args)
     half = args.periods // 2
-
-    pout = measure.phasor_power(measure.tone(t, wave["vout"], FC, args.start, args.periods), LOAD)
-    if measure.dbm(pout) < NO_CARRIER_DBM:
-        raise BenchFailure(f"no carrier, {measure.dbm(pout):.1f} dBm at the load")
 
     # The core switches from the first edge with the network at rest, so the window must lie past
     # the network's ring-up. Its two halves are compared to catch a window that starts too early.
@@ -520,19 +520,11 @@ def core_full(args):
     if abs(drift_db) > CORE_FLAT_DB:
         raise BenchFailure(f"output still settling, the carrier moves {drift_db:+.2f} dB between the halves "
                            f"of the window, limit {CORE_FLAT_DB} dB")
+    if not figures["vdd_d_mw"] > 0:
+        raise BenchFailure(f"VDD_D power is {figures['vdd_d_mw']:.4g} mW, the drivers must draw power")
 
-    ppa = measure.mean(t, wave["ppa"], args.start, stop)
-    pdd = measure.mean(t, wave["pdd"], args.start, stop)
-    if not pdd > 0:
-        raise BenchFailure(f"VDD_D power is {1e3 * pdd:.4g} mW, the drivers must draw power")
-
-    return {
-        "pout_dbm": measure.dbm(pout),
-        "de_pct": 100 * measure.drain_efficiency(pout, ppa),
-        "vdd_d_mw": 1e3 * pdd,
-        "pa_mw": 1e3 * ppa,
-        "drift_db": drift_db,
-    }
+    figures["drift_db"] = drift_db
+    return figures
 
 
 # COMMAND LINE

@@ -1,10 +1,12 @@
 import math
+from functools import partial
 
 import numpy as np
 import pytest
 
 from octant import post
-from post_checks import assert_fails
+import post_checks
+from post_checks import assert_fails, write_wave
 
 OMEGA = 2 * math.pi * post.FC
 START = 15e-9
@@ -13,18 +15,7 @@ ARGS = ("core_full", "--start", START, "--periods", PERIODS)
 LEVELS = {"amplitude": 1.2, "ppa": 0.025, "pdd": 0.004}  # V, W, W
 
 
-def uneven_time(stop, step=8e-12, seed=5):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.3, 1.7, int(1.2 * stop / step) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[: np.searchsorted(t, stop) + 1]
-
-
-def write_wave(path, columns):
-    names = list(columns)
-    header = " " + "".join(f"{name:<16}" for name in names)
-    rows = np.column_stack([columns[name] for name in names])
-    np.savetxt(path, rows, fmt="% .8e", header=header, comments="")
+uneven_time = partial(post_checks.uneven_time, seed=5)
 
 
 def core_wave(folder, ring_up=None, drop=(), **levels):

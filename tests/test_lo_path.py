@@ -24,6 +24,7 @@ HEADER_DROP = 3e-3
 
 
 uneven_time = partial(post_checks.uneven_time, step=5e-12, seed=3)
+write_wave = partial(post_checks.write_wave, fmt="% .10e")
 
 
 def edges_wave(t, edges, high, rise=40e-12):
@@ -34,13 +35,6 @@ def edges_wave(t, edges, high, rise=40e-12):
         values += [level, high - level]
         level = high - level
     return np.interp(t, times, values)
-
-
-def write_wave(path, columns):
-    names = list(columns)
-    header = " " + "".join(f"{name:<16}" for name in names)
-    rows = np.column_stack([columns[name] for name in names])
-    np.savetxt(path, rows, fmt="% .10e", header=header, comments="")
 
 
 def vdd_ripple(t, amplitude=RIPPLE):

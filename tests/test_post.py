@@ -25,10 +25,7 @@ uneven_time = partial(post_checks.uneven_time, seed=2)
 
 
 def write_wave(folder, name, columns):
-    names = list(columns)
-    header = " " + "".join(f"{name:<16}" for name in names)
-    rows = np.column_stack([columns[name] for name in names])
-    np.savetxt(folder / name, rows, fmt="% .8e", delimiter=" ", header=header, comments="")
+    post_checks.write_wave(folder / name, columns)
 
 
 def carrier(t, phasor):

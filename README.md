@@ -114,8 +114,11 @@ min at ss_cold, and core_full on the extracted core 13.3 (12.8 to 14.0 over the 
 minutes. The echelon_octant configuration alone took 37 minutes in the previous measured CI run
 (commit b9c186b); the drawn core's configuration adds its five extracted core_full runs and slows the
 shared runs, so the run misses the 45-minute aim set for the design before the core and stays under
-60 minutes. The commits after that clone change only README, doc, a Makefile comment and the
-project's own rows of signoff/pending. Every deck runs on ngspice's default settings, because no faster setting held every
+60 minutes. The commits after that clone change README, doc, a Makefile comment and the project's own rows
+of signoff/pending, and one refactor in which pa_full and core_full share their power measurement
+and the post tests share one wave writer. That refactor was checked by the 196 tests and by
+running both posts again on that CI run's waveforms, which gave the same figures, but CI was not
+run on it. Every deck runs on ngspice's default settings, because no faster setting held every
 figure within the tolerances (Simulation notes, "Solver settings and windows").
 
 ## Benches
