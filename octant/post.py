@@ -383,9 +383,7 @@ def drive_skew(args):
         for edge, (delay, lead) in timing.items():
             delays[edge].append(delay)
             figures[f"delay_{edge}_ps_{weight}"] = 1e12 * delay
-            if np.min(lead) < 0:
-                raise BenchFailure(f"weight {weight}: the gates overlap at the {edge} edge of the multiplexer node, "
-                                   f"the turning-on gate leads by {-1e12 * np.min(lead):.1f} ps")
+            figures[f"lead_{edge}_ps_{weight}"] = 1e12 * float(np.min(lead))
             leads.append(lead)
 
         # crowbar through the switch and through the PMOS gate buffer

@@ -128,14 +128,21 @@ def test_worst_weight_in_either_order(tmp_path, run, slow):
                                                    rel=0.01)
 
 
-def test_gp_turning_on_first_at_the_falling_edge_fails(tmp_path, run):
+# An overlap is a negative lead, which the lead row judges.
+def test_gp_turning_on_first_at_the_falling_edge(tmp_path, run):
     write(tmp_path, lead_fall={1: 8, 2: 7, 4: -4, 8: 9, 16: 10})
-    assert_fails(run(), "weight 4: the gates overlap at the fall edge")
+    code, figures, err = run()
+    assert code == 0, err
+    assert figures["lead_ps"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["lead_fall_ps_4"] == pytest.approx(-4.0, abs=0.05)
 
 
-def test_gn_turning_on_first_at_the_rising_edge_fails(tmp_path, run):
+def test_gn_turning_on_first_at_the_rising_edge(tmp_path, run):
     write(tmp_path, lead_rise={1: 10, 2: 12, 4: 9, 8: 11, 16: -2})
-    assert_fails(run(), "weight 16: the gates overlap at the rise edge")
+    code, figures, err = run()
+    assert code == 0, err
+    assert figures["lead_ps"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["lead_rise_ps_16"] == pytest.approx(-2.0, abs=0.05)
 
 
 # BROKEN INPUT

@@ -50,7 +50,9 @@ crossings that the specification's ranges allow, by `make crossings` on commit a
 with the shorter Q release). It runs `signoff sim` on crossings/echelon_octant_crossings.toml and
 writes results/crossings.csv, which holds every row that gave a figure at every crossing. The
 drive_skew figures below come from the post logs of the same run, because its rows gave no figure
-at the crossing with VDD_D above VDD_PA, so signoff wrote none of them to the record. The
+at the crossing with VDD_D above VDD_PA, so signoff wrote none of them to the record. The post
+now reports an overlap as a negative lead, and the drive_skew row with VDD_D above VDD_PA comes
+from one `signoff sim` of drive_skew at that crossing on the commit that made that change. The
 divider_start columns give the worst stuck case, the worst start from sleep timed from the I pair's
 release, and the worst time from EN to the right order.
 
@@ -62,13 +64,14 @@ release, and the worst time from EN to the right order.
 | fs, -40 C, 1.62 V both, res and cap high | 3.16 / 2.77 / 7.65 | 0.541 | 254 | 4.67 | 8.8 / 7.6 | 0.066 | 10.58, 65.4 |
 | sf, 85 C, 1.98 V both, res and cap low | 2.54 / 2.74 / 7.61 | 0.170 | 209 | 4.06 | 13.7 / 11.1 | 1.44 | 12.40, 61.4 |
 | fs, 85 C, 1.98 V both, res and cap low | 2.51 / 2.69 / 7.57 | 0.166 | 175 | 2.80 | 17.5 / 9.3 | 1.53 | 12.45, 61.4 |
-| tt, 27 C, VDD_D 1.98 V, VDD_PA 1.62 V | 2.52 / 2.73 / 7.59 | 0.167 | 195 | no figure: the 1-unit cell's gates overlap by 28.6 ps on the rising edge | | | 10.68, 61.1 |
+| tt, 27 C, VDD_D 1.98 V, VDD_PA 1.62 V | 2.52 / 2.73 / 7.59 | 0.167 | 195 | 4.62 | 2.9 / -31.6 (overlap, misses 0) | 2.74 (misses 2) | 10.68, 61.1 |
 
 Nothing stopped working at a crossing. The divider reached the right order from every stuck state,
 every EN offset and the EN glitch within 4.4 ns, and output power and drain efficiency hold with at
 least 1.0 dB and 29 points of margin. The misses are the LO path's sensitivity at the two cold
 crossings with slow NMOS (0.855 and 0.623 ps/mV), the driver spread at the same two (8.55 and
-16.32 ps) and the switch overlap when VDD_D is above VDD_PA. They stand in signoff/pending
+16.32 ps) and, when VDD_D is above VDD_PA, a switch overlap of 31.6 ps (the NMOS turns on first at
+the rising edge in every weight) with 2.74 % crowbar charge. They stand in signoff/pending
 (crossing_lo_path, crossing_drive_skew, crossing_dd_above_pa). The first run of the crossings, on
 commit e2bc19c, gave the same figures except for the starts from sleep, which took 5.00 to 7.46 ns
 from the release before the Q release was shortened.
