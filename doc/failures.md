@@ -245,3 +245,11 @@ In the clean-clone CI run of commit b2ac8c9 the fault check did not count it: a 
 value is an error to signoff, not a failed row, so a slip that stops the divider outright is no
 catch. It stays in, listed in signoff/pending, until a divider slip that slows the start past
 5 ns without stopping it is found.
+
+Two faults that signoff counts were then found. The PMOS gate buffer's pull-down given the
+pull-up's multiplier (three units instead of one) turns the PMOS switch on before the NMOS switch
+is off: drive_lead_ps read -35.9 ps at tt and -43.7 ps at ss_cold on a patched copy (`signoff sim`
+of drive_skew, commit 029b604), once the post reported an overlap as a negative lead instead of
+refusing the run. The divider latch's tie-break stacks drawn at the minimum width of 0.42 um slow
+the worst start from a stuck latch from 4.39 to 5.53 ns at ss_cold without stopping the divider
+(`signoff sim` of divider_start on a patched copy of commit 8f376fc).
