@@ -170,13 +170,16 @@ rect m1 3.50 4.15 3.80 4.72
 rect m1 4.29 3.92 5.31 4.21
 via 5.15 4.00 2
 
-# MPN in the VDD_D well
+# MPN in the upper well, on VPA like the lower one
 mos pfethvt pdiff pdc 1.00 1.80 6.20
 rect poly 0.68 6.50 1.00 6.65
 rect poly 1.80 6.50 1.93 6.65
 polycontact 0.515 6.575
 rect m1 0.37 5.00 0.66 6.72
 rect li 1.25 6.76 1.55 7.455
+via 6.70 3.275 2
+rect m2 6.57 3.275 6.83 7.35
+via 6.70 7.35 2
 
 # MIM unit, bottom plate on the switch drain
 rect m3 1.80 1.90 6.20 7.00
@@ -187,7 +190,6 @@ rect m4 0.20 3.50 2.10 5.50
 
 pin GPI m1 0.30 5.00 0.60 5.30
 pin TOP m4 3.80 4.60 4.20 5.00
-pin VDD_D m1 0.10 7.15 0.50 7.55
 pin VPA m1 0.10 3.05 0.50 3.50
 pin VSS m1 0.10 0.05 0.50 0.45
 net gn m2 3.59 2.00 3.91 2.30
@@ -493,8 +495,9 @@ for {set row 1} {$row < 18} {incr row} {
 rect m5 0 11.0 3.6 142.6
 rect m5 [expr {$array_side - 3.6}] 11.0 $array_side 142.6
 
-# supply straps in second metal on three sides, fed by the first-metal rails of every row
-foreach {name rail_y offset} {VSS 0.25 0 VPA 3.275 1 VDD_D 7.35 2} {
+# supply straps in second metal on three sides, fed by the first-metal rails of every row (VPA
+# takes two, one for each of its rails)
+foreach {name rail_y offset} {VSS 0.25 0 VPA 3.275 1 VPA 7.35 2} {
     set inner [expr {1.0 + 3.0 * $offset}]
     set outer [expr {$inner + 2.0}]
     rect m2 [expr {-$outer}] 0 [expr {-$inner}] [expr {$array_side + $outer}]
@@ -539,7 +542,8 @@ pin SLEEP m2 [expr {$x + 0.3}] [expr {$driver_bottom + 7.45}] [expr {$x + 1.0}] 
 pin RF_TOP m5 0 70.0 3.6 74.0
 rect m1 [expr {$x + 0.1}] [expr {$driver_bottom + 18.60}] [expr {$x + 0.5}] [expr {$driver_bottom + 19.05}]
 pin VDDV m1 [expr {$x + 0.1}] [expr {$driver_bottom + 18.60}] [expr {$x + 0.5}] [expr {$driver_bottom + 19.05}]
-pin VDD_D m2 -9.0 70.0 -7.0 72.0
+rect m2 -12.0 70.0 -10.5 72.0
+pin VDD_D m2 -12.0 70.0 -10.5 72.0
 pin VPA m2 -6.0 70.0 -4.0 72.0
 pin VSS m2 -3.0 70.0 -1.0 72.0
 

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {NMOS gate driver on VDD_D} 500 -80 0 0 0.4 0.4 {}
+T {NMOS gate driver on VPA} 500 -80 0 0 0.4 0.4 {}
 T {1 x 0.8 um hvt, 1 x 0.42 um: the buffer's device widths, so both gates track;} 500 -50 0 0 0.3 0.3 {}
-T {weak up and strong down for break-before-make} 500 -26 0 0 0.3 0.3 {}
+T {weak up and strong down for break-before-make; on VPA so that VDD_D does not charge the switch gate} 500 -26 0 0 0.3 0.3 {}
 T {PMOS gate buffer on VPA} 1000 -80 0 0 0.4 0.4 {}
 T {3 x 0.8 um hvt, 1 x 0.42 um: hvt because GPI swings only to VDD_D;} 1000 -50 0 0 0.3 0.3 {}
 T {strong up and weak down for break-before-make} 1000 -26 0 0 0.3 0.3 {}
@@ -15,10 +15,11 @@ T {2.4/5 um a unit, 648/1350 um over 270 units, about 2.7 ohm at ss_hot;} 1360 -
 T {hvt PMOS for 0.1 nA/um in sleep; MIM 4 x 4 um, 34 fF at tt, 40 fF at high cap} 1360 -26 0 0 0.3 0.3 {}
 T {units (default 1, in the symbol template) sets mult and m of every device.} -40 460 0 0 0.3 0.3 {}
 T {C1 passes mult instead of the kit format's MF, which the cap model does not declare.} -40 490 0 0 0.3 0.3 {}
+T {VDD_D connects to nothing here. The pin stays so that the cells above keep one port list.} -40 520 0 0 0.3 0.3 {}
 N 620 120 600 120 {lab=GPI}
-N 660 90 660 60 {lab=VDD_D}
+N 660 90 660 60 {lab=VPA}
 N 660 150 660 180 {lab=gn}
-N 660 120 710 120 {lab=VDD_D}
+N 660 120 710 120 {lab=VPA}
 N 620 300 600 300 {lab=GPI}
 N 660 270 660 240 {lab=gn}
 N 660 330 660 360 {lab=VSS}
@@ -61,9 +62,9 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 600 120 0 0 {name=l1 lab=GPI}
-C {devices/lab_pin.sym} 660 60 0 1 {name=l2 lab=VDD_D}
+C {devices/lab_pin.sym} 660 60 0 1 {name=l2 lab=VPA}
 C {devices/lab_pin.sym} 660 180 0 1 {name=l3 lab=gn}
-C {devices/lab_pin.sym} 710 120 0 1 {name=l4 lab=VDD_D}
+C {devices/lab_pin.sym} 710 120 0 1 {name=l4 lab=VPA}
 C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=MNN
 L=0.15
 W=0.42
