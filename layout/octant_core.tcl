@@ -139,9 +139,9 @@ rect m1 3.45 4.42 6.11 4.72
 # GPI from the NMOS gates up to the lane
 via 5.15 1.075 2
 rect m1 4.87 0.93 5.31 1.23
-rect m2 4.99 0.91 5.31 5.31
+rect m2 5.08 0.91 5.22 5.31
 via 5.15 5.15 2
-rect m1 0.30 5.00 5.31 5.30
+rect m1 0.30 5.08 5.31 5.22
 
 # MPS and the three MPB devices in the VPA well
 mos pfethvt pdiff pdc 1.00 6.00 2.10
@@ -162,12 +162,11 @@ foreach x {1.00 2.07 3.14} {
 rect poly 0.87 3.99 1.00 4.14
 rect poly 1.80 3.99 2.07 4.14
 rect poly 2.87 3.99 3.14 4.14
-rect poly 3.94 3.99 4.27 4.14
-polycontact 4.435 4.065
+rect poly 3.94 3.99 5.00 4.14
+polycontact 5.15 4.00
 rect li 1.06 4.21 3.88 4.38
 mcon 3.65 4.295
 rect m1 3.50 4.15 3.80 4.72
-rect m1 4.29 3.92 5.31 4.21
 via 5.15 4.00 2
 
 # MPN in the upper well, on VPA like the lower one
@@ -175,7 +174,7 @@ mos pfethvt pdiff pdc 1.00 1.80 6.20
 rect poly 0.68 6.50 1.00 6.65
 rect poly 1.80 6.50 1.93 6.65
 polycontact 0.515 6.575
-rect m1 0.37 5.00 0.66 6.72
+rect m1 0.44 5.08 0.58 6.72
 rect li 1.25 6.76 1.55 7.455
 via 6.70 3.275 2
 rect m2 6.57 3.275 6.83 7.35
@@ -188,7 +187,7 @@ rect mimcc 2.20 3.00 5.80 6.60
 rect m4 2.10 2.90 5.90 6.70
 rect m4 0.20 3.50 2.10 5.50
 
-pin GPI m1 0.30 5.00 0.60 5.30
+pin GPI m1 0.30 5.08 0.60 5.22
 pin TOP m4 3.80 4.60 4.20 5.00
 pin VPA m1 0.10 3.05 0.50 3.50
 pin VSS m1 0.10 0.05 0.50 0.45
