@@ -352,7 +352,7 @@ def gate_timing(t, wave, weight, vdd, vpa, start, stop, periods):
         if count != periods:
             raise BenchFailure(f"weight {weight}: {count} {edge} edge(s) of the multiplexer node in "
                                f"{periods} carrier periods")
-        to_gn = measure.edge_delays(t, mux, gn, vdd / 2, vdd / 2, edge, start, stop)
+        to_gn = measure.edge_delays(t, mux, gn, vdd / 2, vpa / 2, edge, start, stop)
         to_gp = measure.edge_delays(t, mux, gp, vdd / 2, vpa / 2, edge, start, stop)
         if max(np.max(to_gn), np.max(to_gp)) >= 0.5 / FC:
             raise BenchFailure(f"weight {weight}: a gate answers a {edge} edge of the multiplexer node "

@@ -58,14 +58,14 @@ def pulses(t, width):
 
 
 def write(folder, delay_rise=DELAY_RISE, delay_fall=DELAY_FALL, lead_rise=LEAD_RISE, lead_fall=LEAD_FALL,
-          overlap=OVERLAP, drop=None, change=None):
+          overlap=OVERLAP, drop=None, change=None, vpa=VDD):
     t = time_axis()
-    columns = {"time": t, "vdd": np.full_like(t, VDD), "vpa": np.full_like(t, VDD)}
+    columns = {"time": t, "vdd": np.full_like(t, VDD), "vpa": np.full_like(t, vpa)}
     for weight in WEIGHTS:
         rise, fall = delay_rise[weight] * PS, delay_fall[weight] * PS
         columns[f"mux{weight}"] = square(t)
-        columns[f"gn{weight}"] = square(t, rise, fall)
-        columns[f"gp{weight}"] = square(t, rise - lead_rise[weight] * PS, fall + lead_fall[weight] * PS)
+        columns[f"gn{weight}"] = square(t, rise, fall, high=vpa)
+        columns[f"gp{weight}"] = square(t, rise - lead_rise[weight] * PS, fall + lead_fall[weight] * PS, high=vpa)
         columns[f"ipa{weight}"] = np.full_like(t, CURRENT)
         columns[f"ips{weight}"] = np.full_like(t, CURRENT)
         columns[f"ins{weight}"] = pulses(t, overlap[weight] * PS)
@@ -99,6 +99,16 @@ def test_known_figures(tmp_path, run):
     assert figures["delay_rise_ps_4"] == pytest.approx(301.0, abs=0.05)
     assert figures["delay_fall_ps_4"] == pytest.approx(252.5, abs=0.05)
     assert figures["crowbar_pct_16"] == pytest.approx(expected_crowbar(16), rel=0.01)
+
+
+# Both gate stages sit on VDD_PA, so both gates are timed at half its level.
+def test_gates_timed_at_half_the_switch_supply(tmp_path, run):
+    write(tmp_path, vpa=2.2)
+    code, figures, err = run()
+    assert code == 0, err
+    assert figures["delay_rise_ps_4"] == pytest.approx(301.0, abs=0.05)
+    assert figures["delay_fall_ps_4"] == pytest.approx(252.5, abs=0.05)
+    assert figures["lead_ps"] == pytest.approx(6.5, abs=0.05)
 
 
 def test_spread_comes_from_the_worse_edge(tmp_path, run):
