@@ -282,8 +282,9 @@ def lo_path(args):
     count = round(args.ripple_periods * LO_PER_RIPPLE)
     stop = args.start + count * LO_PERIOD
 
+    # the NMOS gate stage sits on VDD_PA
     def edges(name, edge="both"):
-        return measure.crossings(t, wave[name], level, edge)
+        return measure.crossings(t, wave[name], args.vpa / 2 if name == "gn" else level, edge)
 
     def caused(name, causes, what):
         try:
@@ -579,6 +580,7 @@ def parser():
 
     bench = benches.add_parser("lo_path")
     bench.add_argument("--vdd", type=float, required=True)
+    bench.add_argument("--vpa", type=float, required=True)
     bench.add_argument("--start", type=float, required=True)
     bench.add_argument("--ripple-periods", type=int, default=2)
     bench.set_defaults(run=lo_path)

@@ -46,7 +46,7 @@ def vddlo_ripple(t):
 
 
 def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, latches=None, ripple=RIPPLE,
-              stopped=None):
+              stopped=None, vpa=VDD):
     """Path delays in ps/mV of their own supply: the latch on VDDLO, the rest on VDD_D."""
     latches = {"I master": 250e-12, "I slave": 240e-12, "Q master": 260e-12, "Q slave": 245e-12, **(latches or {})}
     t = uneven_time(STOP)
@@ -69,7 +69,7 @@ def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, latches
         "ph6": edges_wave(t, line2, VDD),
         "ph7": edges_wave(t, rising + LO_PERIOD / 4 + latches["Q master"], VDD),
         "mux": edges_wave(t, line2 + line, VDD),
-        "gn": VDD - edges_wave(t, line2 + line + driver, VDD),
+        "gn": vpa - edges_wave(t, line2 + line + driver, vpa),
         "vdd": VDD + vdd_ripple(t, ripple),
         "vfilter": VDD - VDDLO_DROP + HEADER_DROP + vddlo_ripple(t),
         "vddlo": VDD - VDDLO_DROP + vddlo_ripple(t),
@@ -88,7 +88,7 @@ def expected_phasors(latch_slope, line_slope, driver_slope):
 
 @pytest.fixture
 def run(post_run):
-    return lambda *extra: post_run("lo_path", "--vdd", VDD, "--start", START, *extra)
+    return lambda *extra, vpa=VDD: post_run("lo_path", "--vdd", VDD, "--vpa", vpa, "--start", START, *extra)
 
 
 
@@ -117,6 +117,15 @@ def test_lo_path(tmp_path, run, slopes):
     assert figures["lo_header_mv"] == pytest.approx(1e3 * HEADER_DROP, abs=0.01)
     assert figures["vddlo_ripple_mv"] == pytest.approx(1e3 * VDDLO_RIPPLE, rel=0.01)
     assert figures["ripple_mv"] == pytest.approx(1e3 * RIPPLE, rel=0.01)
+
+
+# An NMOS gate that swings to VDD_PA, above VDD_D, gives the same path delays.
+def test_gate_timed_at_half_the_switch_supply(tmp_path, run):
+    path_wave(tmp_path, vpa=2.0)
+    code, figures, err = run(vpa=2.0)
+    assert code == 0, err
+    assert figures["driver_ps"] == pytest.approx(220, abs=0.2)
+    assert figures["lo_path_ps"] == pytest.approx(250 + 110 + 220, abs=0.2)
 
 
 def test_lo_path_sign_shows(tmp_path, run):
