@@ -131,11 +131,12 @@ cost) by hand arithmetic.
        of VDD_PA power. The other edge leaves up to 140 ps of dead time, in which the bottom plate
        overshot to 2.25 V at ff_split.
      - serious
-     - Gate stages in each unit from the cell's GPI net. The GN stage on VDD_D is weak up and strong
-       down, the gp buffer on VDD_PA strong up (2.4 um hvt) and weak down, so the turning-off gate
-       leads on both edges, by 8.8 to 32 ps at the five corners. The make-side gap meets 20 ps except
-       at ff_split (59 ps), and the crowbar misses 2 % at ff_hot (2.09 %) and ff_split (3.47 %), so
-       the case stays open at those corners (signoff/pending).
+     - Gate stages in each unit from the cell's GPI net. The GN stage is weak up and strong down,
+       the gp buffer strong up (2.4 um hvt) and weak down, both on VDD_PA, so the turning-off gate
+       leads on both edges, by 8.8 to 18.3 ps at the five corners. The make-side gap meets 20 ps
+       except at ff_split (24.9 ps), and the crowbar misses 2 % at ff_split (3.73 %), so the case
+       stays open there (signoff/pending). With the GN stage on VDD_D the gap was 59 ps at ff_split
+       (Design failures, "Driver weights and switch gates", attempt 10).
      - drive_skew at every corner (rows drive_skew_ps, drive_lead_ps, drive_crowbar_pct); pa_full
        drain efficiency
    * - The lo_path latch figure was taken from the last LO edge of either sense, so it wrapped at
@@ -225,10 +226,10 @@ unit slice and a header on the kit's models.
        reaches 122 ps at ss, -40 C.
      - moderate
      - The design's pull-up is three such devices (2.4 um), strong up and weak down as the summary
-       intended, and drive_skew shows the turning-off gate leading by 8.8 to 32 ps at the five
-       corners. The crossing with VDD_D above VDD_PA overlaps by 28.6 ps on the 1-unit cell's
-       rising edge and stays open. The level-shifted drivers that were tried cut it to 8.3 ps, still
-       an overlap, at the cost of the drain efficiency row.
+       intended, and drive_skew shows the turning-off gate leading by 8.8 to 18.3 ps at the five
+       corners. With the GN stage on VDD_D the crossing with VDD_D above VDD_PA overlapped by
+       31.6 ps. With both gate stages on VDD_PA the gates lead by 8.1 ps there, with 9.7 ps of
+       make-side gap and 0.24 % crowbar, and only the spread misses (5.48 ps).
      - drive_skew at every corner (rows drive_lead_ps, drive_skew_ps, drive_crowbar_pct); the
        crossing tt_dd_above_pa in make crossings (signoff/pending)
    * - The LO filter's 24 to 33 ns time constant turns the latches' 0.65 mA start into a 13 mV step

@@ -14,7 +14,7 @@ lumped model with a Q of 20.
    I pair, Q pair (master-slave, on VDDLO) --> PH[7:0], 24 taps on every line
         ^ park, ordered release                    |
         |                                          v  every cell: 8 taps -> mux8 -> inverter (GPI) --> N slices
-   EN --- enable: header, clamps, release ---------^                                  GN stage (VDD_D), gp buffer (VDD_PA),
+   EN --- enable: header, clamps, release ---------^                                  GN stage and gp buffer (VDD_PA),  
    VDD_D -- 20 ohm -- 1.2 nF -- hvt header -- VDDLO    SEL, SEL_N, OFF from octant_decoder     switch + MIM unit
                                                                                        -> RF_TOP -> L (Q 20) -> L-match -> 50 ohm
 ```
@@ -28,7 +28,7 @@ lumped model with a Q of 20.
 | octant_lo_supply | xschem | the latches' supply: 20 ohm poly, 1.2 nF of stacked MIM ahead of a 2000 um hvt header |
 | octant_mux8 | xschem | eight taps, eight transmission gates (gate k passes the tap of line k), off pull-up |
 | octant_drv_wN | xschem | inverter on the multiplexer node in whole driver units with dummies and a GPI pad, sleep clamp, N = 1, 2, 4, 8, 16 |
-| octant_slice | xschem | cap_mim_m3_1 unit, NMOS gate stage on VDD_D and PMOS gate buffer on VDD_PA from GPI, split-gate switch (parameter units) |
+| octant_slice | xschem | cap_mim_m3_1 unit, NMOS gate stage and PMOS gate buffer on VDD_PA from GPI (its VDD_D pin is unused), split-gate switch (parameter units) |
 | octant_enable | xschem | hvt header, four release flip-flops on LO_I, the Q release on LO_Q from the fourth one's master, park, sleep |
 | octant_cell, octant_array, octant_top | spice | 15 cells of 16 units, groups A and B of 1, 2, 4, 8 |
 | octant_core | Magic Tcl, spice (generated) | the drawn core: 270 slices in common centroid inside 91 dummies, and the 23 drivers along one edge |

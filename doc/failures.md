@@ -95,7 +95,7 @@ at ff_hot 0.12 uA (each a `signoff sim` on commit 76e25ce). Attempt 2's glitch h
 reset and keeper devices that were unchanged from the starting design, which probably had it too,
 but no glitch was run on that design.
 
-## LO path still moves 0.78 ps/mV at ss_cold
+## LO path still moves 0.65 ps/mV at ss_cold
 The ripple row failed at ss_cold (-28.6 dBc) because the LO path moved with VDD_D. The reworked
 lo_path bench applies the 21.696 MHz ripple itself and splits the path into three segments, each
 timed from the crossing that caused it. Each attempt below is a `signoff sim` of lo_path on the
@@ -106,12 +106,16 @@ schematic.
 | 1 | none, the first cut's path | 1.378 (0.347, 0.407, 0.625) | commit ee52f55 |
 | 2 | LO supply for the latches: 20 ohm, 1.2 nF ahead of a 2000 um hvt header | 0.777 (0.091, 0.199, 0.584) | commit 494dac6 |
 | 3 | attempt 2 with the driver's NAND2 as an inverter of the same size, a scratch deck | 0.719 (driver 0.524) | not committed |
+| 4 | the slice's GN stage on VDD_PA, so the driver segment ends in a stage off VDD_D | 0.648 (0.111, 0.181, 0.455) | commit 74dbb09 |
 
 The filter took the latch segment from 0.35 to 0.09 ps/mV, and the tap and transmission gate
 halved once the line swing stopped following VDD_D. The driver (404 ps at ss_cold) now carries
 three quarters of what is left, so removing one stage buys little, because its sizing sets most of
 its delay. With the LO supply in, pa_ripple at ss_cold gave -34.12 dBc (commit 494dac6), which
-meets the -32 dBc row, while the lo_path budget of 0.6 ps/mV is still missed. The crossings missed
+meets the -32 dBc row, while the lo_path budget of 0.6 ps/mV is still missed. Attempt 4 took the
+GN stage off VDD_D, which left the driver's inverter on VDDV as the last stage on the rippled
+supply, and gave -34.87 dBc at ss_cold in pa_ripple (commit 74dbb09); the budget still misses by
+0.05 ps/mV. The crossings missed
 too at ss, -40 C with res and cap low (0.851 ps/mV, where the filter gives only 8 dB) and at sf,
 -40 C (0.641 ps/mV). The next steps are the taps on the filtered node, with the AM-PM measured,
 and then a supply-compensated stage, which needs a design review first.
@@ -184,6 +188,40 @@ Fast, overlap-free gate edges cost about 20 mW of VDD_PA at 433.92 MHz in this f
 every unit carries its own gate stage. A gate stage per cell instead of per unit (the
 architecture's "Simulation cost" names it for the drawn core) would cut that gate load and is the
 next attempt, taken with the drawn core, where the gate wiring is known.
+
+Attempt 10 moved the GN stage of every slice from VDD_D to VDD_PA (MPN's source and well), so the
+NMOS switch gate and its wiring are charged from the switch supply (commit 208a709), and drew the
+slice's GPI wiring at minimum width (commit f3ffebd). It came from the VDD_D power of the drawn core,
+which it cut from 8.34 to 4.98 mW at tt on the core's extraction (core_full), and it helps both
+split supplies, because GN and gp now come from stages on one supply. drive_skew on the schematic,
+with GN timed at half of VDD_PA (commit 74dbb09 for ff_split and the crossings, commit 208a709 for
+the corners where both supplies are equal):
+
+| Corner | spread, ps | skew, ps | lead, ps | crowbar, % |
+|---|---|---|---|---|
+| tt | 3.70 | 10.35 | 8.81 | 0.53 |
+| ss_cold | 8.54 | 14.88 | 9.79 | 0.012 |
+| ss_hot | 6.27 | 16.16 | 11.92 | 0.29 |
+| ff_hot | 3.22 | 16.53 | 11.82 | 1.86 |
+| ff_split | 6.15 | 24.94 | 18.29 | 3.73 |
+
+The skew at ff_split fell from 59.1 to 24.9 ps and the crowbar at ff_hot now meets 2 %, while the
+crowbar at ff_split rose from 3.47 to 3.73 %. The crowbar row divides the overlap by the unit's
+charge from VDD_PA, which now includes the GN charge, so part of the change at tt and ff_hot is
+that larger denominator: the overlap charge of the 16-unit cell at ff_hot is unchanged (40.0 and
+68.8 fC), and at ff_split the switch's own overlap rose from 3.9 to 38.3 fC. With VDD_D at 1.98 V
+over VDD_PA at 1.62 V the gates no longer overlap (lead 8.1 ps, crowbar 0.24 %), and the spread
+misses by 0.48 ps there. pa_full at tt gave 11.66 dBm, 59.23 % and 8.16 mW of VDD_D on the
+schematic (9.90 mW before), and pa_sleep 0.123 uA at ff_hot and 0.081 uA at ff_split. At ff_split
+the GN stage's hvt pull-up leaks 0.105 uA per unit while GPI is high, beside 0.314 uA in the gp
+buffer.
+
+Smaller gate-stage inputs were tried on top of attempt 10 on the schematic and not kept. The gp
+buffer at two units with the GN pull-up at 0.8 um overlapped by 16.6 ps at ff_split; at 0.55 um
+with the drivers retuned it saved 0.44 mW of VDD_D on the core but left a 29.5 ps make-side gap
+at ss_cold. The buffer at three 0.6 um devices with a 0.6 um GN pull-up met the skew at ss_cold
+(19.8 ps) and kept 4.2 ps of lead at ff_split, with no margin either way. Scaling both pull-ups down
+stretches the make-side gap at ss_cold faster than it adds lead at ff_split.
 
 ## Groups-only code off at ss_hot
 pa_function carries amplitude 30 at 22.5 degrees into a sector, which only the two binary groups
