@@ -50,31 +50,31 @@ crossings that the specification's ranges allow, by `make crossings` on commit a
 with the shorter Q release). It runs `signoff sim` on crossings/echelon_octant_crossings.toml and
 writes results/crossings.csv, which holds every row that gave a figure at every crossing. The
 drive_skew figures below come from the post logs of the same run, because its rows gave no figure
-at the crossing with VDD_D above VDD_PA, so signoff wrote none of them to the record. The post
-now reports an overlap as a negative lead, and the drive_skew row with VDD_D above VDD_PA comes
-from one `signoff sim` of drive_skew at that crossing on the commit that made that change. The
-divider_start columns give the worst stuck case, the worst start from sleep timed from the I pair's
-release, and the worst time from EN to the right order.
+at the crossing with VDD_D above VDD_PA, so signoff wrote none of them to the record. The slice's GN
+stage then moved from VDD_D to VDD_PA (commit 208a709), and drive_skew was run again at every
+crossing (commit 8d545c8) and lo_path at the three cold crossings with slow or fast NMOS (commit
+74dbb09); those columns come from these runs, the rest from make crossings on a1b24ec.
 
 | Crossing | divider_start: stuck / from release / from EN, ns | lo_path, ps/mV | latch, ps | drive_skew spread, ps | gap / lead, ps | crowbar, % | pa_full: dBm, DE % |
 |---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V both, res and cap low | 4.39 / 2.85 / 7.73 | 0.855 (misses 0.6) | 338 | 8.55 (misses 5) | 14.7 / 9.8 | 0.018 | 10.55, 62.1 |
-| ff, 85 C, 1.62 V both, res and cap high | 2.55 / 2.74 / 7.62 | 0.270 | 226 | 2.80 | 15.4 / 11.1 | 0.73 | 10.03, 59.9 |
-| sf, -40 C, 1.62 V both, res and cap high | 3.25 / 2.87 / 7.73 | 0.623 (misses 0.6) | 349 | 16.32 (misses 5) | 17.8 / 7.6 | 0.049 | 10.45, 65.4 |
-| fs, -40 C, 1.62 V both, res and cap high | 3.16 / 2.77 / 7.65 | 0.541 | 254 | 4.67 | 8.8 / 7.6 | 0.066 | 10.58, 65.4 |
-| sf, 85 C, 1.98 V both, res and cap low | 2.54 / 2.74 / 7.61 | 0.170 | 209 | 4.06 | 13.7 / 11.1 | 1.44 | 12.40, 61.4 |
-| fs, 85 C, 1.98 V both, res and cap low | 2.51 / 2.69 / 7.57 | 0.166 | 175 | 2.80 | 17.5 / 9.3 | 1.53 | 12.45, 61.4 |
-| tt, 27 C, VDD_D 1.98 V, VDD_PA 1.62 V | 2.52 / 2.73 / 7.59 | 0.167 | 195 | 4.62 | 2.9 / -31.6 (overlap, misses 0) | 2.74 (misses 2) | 10.68, 61.1 |
+| ss, -40 C, 1.62 V both, res and cap low | 4.39 / 2.85 / 7.73 | 0.746 (misses 0.6) | 338 | 8.55 (misses 5) | 14.7 / 9.8 | 0.016 | 10.55, 62.1 |
+| ff, 85 C, 1.62 V both, res and cap high | 2.55 / 2.74 / 7.62 | 0.270 | 226 | 2.80 | 15.4 / 11.1 | 0.66 | 10.03, 59.9 |
+| sf, -40 C, 1.62 V both, res and cap high | 3.25 / 2.87 / 7.73 | 0.495 | 349 | 16.31 (misses 5) | 17.8 / 7.6 | 0.045 | 10.45, 65.4 |
+| fs, -40 C, 1.62 V both, res and cap high | 3.16 / 2.77 / 7.65 | 0.479 | 254 | 4.66 | 8.8 / 7.6 | 0.061 | 10.58, 65.4 |
+| sf, 85 C, 1.98 V both, res and cap low | 2.54 / 2.74 / 7.61 | 0.170 | 209 | 4.05 | 13.7 / 11.1 | 1.29 | 12.40, 61.4 |
+| fs, 85 C, 1.98 V both, res and cap low | 2.51 / 2.69 / 7.57 | 0.166 | 175 | 2.80 | 17.4 / 9.3 | 1.38 | 12.45, 61.4 |
+| tt, 27 C, VDD_D 1.98 V, VDD_PA 1.62 V | 2.52 / 2.73 / 7.59 | 0.167 | 195 | 5.48 (misses 5) | 9.7 / 8.1 | 0.24 | 10.68, 61.1 |
 
 Nothing stopped working at a crossing. The divider reached the right order from every stuck state,
 every EN offset and the EN glitch within 4.4 ns, and output power and drain efficiency hold with at
-least 1.0 dB and 29 points of margin. The misses are the LO path's sensitivity at the two cold
-crossings with slow NMOS (0.855 and 0.623 ps/mV), the driver spread at the same two (8.55 and
-16.32 ps) and, when VDD_D is above VDD_PA, a switch overlap of 31.6 ps (the NMOS turns on first at
-the rising edge in every weight) with 2.74 % crowbar charge. They stand in signoff/pending
-(crossing_lo_path, crossing_drive_skew, crossing_dd_above_pa). The first run of the crossings, on
-commit e2bc19c, gave the same figures except for the starts from sleep, which took 5.00 to 7.46 ns
-from the release before the Q release was shortened.
+least 1.0 dB and 29 points of margin. With the GN stage on VDD_PA the misses are the LO path's
+sensitivity at ss, -40 C with res and cap low (0.746 ps/mV), the driver spread at the same crossing
+and at sf, -40 C (8.55 and 16.31 ps), and the driver spread with VDD_D above VDD_PA (5.48 ps). They
+stand in signoff/pending (crossing_lo_path, crossing_drive_skew, crossing_dd_above_pa). With the GN
+stage on VDD_D, sf, -40 C also missed the LO path budget (0.623 ps/mV) and the gates overlapped by
+31.6 ps with VDD_D above VDD_PA. The first run of the crossings, on commit e2bc19c, gave the same
+figures as a1b24ec except for the starts from sleep, which took 5.00 to 7.46 ns from the release
+before the Q release was shortened.
 
 Before the merge each block was run alone on its own branch at the same crossings. Those runs gave
 the same misses, except that the driver spread at sf, -40 C was not run there.
