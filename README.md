@@ -98,12 +98,15 @@ schematic at tt, because its gate nets are two to three times the estimates, so 
 VDD_D power at tt will need work once it simulates the extracted core. The decoder bench checked
 32,768 codes against the Python mapping with no mismatch, and no output was unknown after reset.
 
-Four planted faults are [[fault]] entries. The switch PMOS drawn as pfet_01v8 instead of
-pfet_01v8_hvt (sleep_ua) and a typo in the layout's group map that gives one 4-unit cell six units
-(LVS) were caught. The 4-unit driver without its GPI pad cannot be counted while drive_spread_ps
-fails without it, and the divider slip (the Q master wired with the I master's tie-break lines)
-stops the divider, so divider_start gives no figure, which signoff does not count as a catch. Both
-stand in signoff/pending. Every unmet row and every part not built yet stands there with its reason.
+Six planted faults are [[fault]] entries, each a patch applied to a copy. Four of them are counted
+catches: the switch PMOS drawn as pfet_01v8 instead of pfet_01v8_hvt (sleep_ua), the PMOS gate
+buffer's pull-down given the pull-up's multiplier, so the gates overlap (drive_lead_ps), the divider
+latch's tie-break stacks at minimum width, so a stuck latch resolves late (divider_start_ns), and a
+typo in the layout's group map that gives one 4-unit cell six units (LVS). Two stay in as listed
+misses in signoff/pending: the 4-unit driver without its GPI pad cannot be counted while
+drive_spread_ps fails without it, and the divider slip that wires the Q master with the I master's
+tie-break lines stops the divider, so divider_start gives no figure, which signoff does not count as
+a catch. Every unmet row and every part not built yet stands in signoff/pending with its reason.
 
 Wall time of each bench run at tt in that CI run, with both configurations sharing eight cores
 (about thirteen runs at once at the start, and about one minute of netlist set-up included in each):
