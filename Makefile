@@ -30,16 +30,13 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, and each log is printed whole once every run has ended.
-# The drawn core's runs yield the cores to the whole-circuit runs, whose pa_function sets the wall
-# time, and take the cores that those leave idle.
-YIELDING := signoff/octant_core.toml
-
+# Neither runs at a lower priority: signoff's time-outs count wall time, and a starved core_full
+# run timed out at 15 minutes.
 signoff: all layout
 	@mkdir -p $(BUILD)/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case " $(YIELDING) " in *" $$config "*) priority="nice -n 19";; *) priority="";; esac; \
-	  { $$priority signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.rc; } & \
+	  { signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.rc; } & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

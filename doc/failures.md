@@ -291,3 +291,11 @@ of drive_skew, commit 029b604), once the post reported an overlap as a negative 
 refusing the run. The divider latch's tie-break stacks drawn at the minimum width of 0.42 um slow
 the worst start from a stuck latch from 4.39 to 5.53 ns at ss_cold without stopping the divider
 (`signoff sim` of divider_start on a patched copy of commit 8f376fc).
+
+## Drawn core's runs timed out at low priority
+To shorten CI, the drawn core's configuration ran at nice 19 beside the whole-circuit check, so that
+its runs would take only the cores that the whole-circuit runs left idle. In the clean-clone CI run
+of commit 9dfabf7 its DRC, extraction and LVS took 31 minutes instead of a few, and all five
+core_full runs stopped at their 15-minute time-out, because signoff counts wall time and the starved
+runs got almost no processor, so core_pout_dbm gave no value and the configuration failed. The two
+configurations run side by side at one priority again.
