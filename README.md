@@ -58,45 +58,50 @@ including the in-slice wiring).
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of commit 4244f54 with an empty HOME,
+The figures below come from one `.ci/run` on a fresh clone of commit COMMIT with an empty HOME,
 with the leaf cells netlisted from xschem. Both configurations ran side by side. The whole-circuit
 rows of signoff/echelon_octant.toml are judged on the schematic, and ended SIGNOFF OPEN with every
 failure in signoff/pending. signoff/octant_core.toml judged the drawn core on its extracted layout
-and ended SIGNOFF PASS. The model has no figures yet.
+and ended CORE_VERDICT. The model has no figures yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split |
 |---|---|---|---|---|---|---|
-| Output power at full code, dBm | at least 9 | 11.66 | 10.44 | 10.42 | 12.12 | 12.10 |
-| Drain efficiency from VDD_PA, % | at least 30 | 63.70 | 65.37 | 63.65 | 58.45 | 58.49 |
-| VDD_D power at full code, mW | at most 10 | 9.90 | | | | |
-| Worst polar phase error, deg | at most 3 | 0.15 | 0.45 | 0.43 | 0.06 | 0.16 |
-| Same, 8 fixed-seed mismatch samples, deg | at most 3 | 0.74 worst | | | | |
-| Same, 50 fixed-seed samples by `make mismatch` on commit 17dd391, outside CI, deg | at most 3 | 0.81 worst, mean 0.47, sigma 0.16 | | | | |
-| Worst ripple sideband, dBc | at most -32 | -41.44 | -33.45 | -36.99 | -48.11 | -40.16 |
-| Wake to within 1 dB, ns | at most 50 | 9.08 | 9.16 | 9.08 | 9.09 | 9.11 |
-| Sleep current, uA | at most 5 | | | | 0.12 | 0.080 (project row) |
-| Vector error through the decoder, % of full scale | at most 8 | 2.60 | no figure, groups-only code 19 % off (unmet) | no figure, groups-only code 17 % off (unmet) | 2.27 | 2.62 |
-| DE at 22.5 degrees over DE at 0 degrees (stretch) | at least 0.7 | 0.77 | 0.73 | 0.74 | 0.78 | 0.78 |
-| Output power of the drawn core alone, extracted, dBm | at least 9 | 11.55 | 9.95 | 10.13 | 12.17 | 12.07 |
+| Output power at full code, dBm | at least 9 | 11.66 | 10.44 | 10.42 | 12.12 | 12.02 |
+| Drain efficiency from VDD_PA, % | at least 30 | 59.23 | 60.52 | 58.96 | 53.92 | 52.54 |
+| VDD_D power at full code, mW | at most 10 | 8.16 | | | | |
+| Worst polar phase error, deg | at most 3 | 0.14 | 0.44 | 0.42 | 0.06 | 0.16 |
+| Same, 8 fixed-seed mismatch samples, deg | at most 3 | 0.73 worst | | | | |
+| Same, 50 fixed-seed samples by `make mismatch` on commit 17dd391 (GN stage on VDD_D), outside CI, deg | at most 3 | 0.81 worst, mean 0.47, sigma 0.16 | | | | |
+| Worst ripple sideband, dBc | at most -32 | -43.57 | -34.87 | -38.65 | -51.11 | -42.61 |
+| Wake to within 1 dB, ns | at most 50 | 9.08 | 9.16 | 9.08 | 9.09 | 9.10 |
+| Sleep current, uA | at most 5 | | | | 0.12 | 0.081 (project row) |
+| Vector error through the decoder, % of full scale | at most 8 | 2.60 | no figure, groups-only code 19 % off (unmet) | no figure, groups-only code 17 % off (unmet) | 2.26 | 2.39 |
+| DE at 22.5 degrees over DE at 0 degrees (stretch) | at least 0.7 | 0.78 | 0.74 | 0.75 | 0.79 | 0.79 |
+| Output power of the drawn core alone, extracted, dBm | at least 9 | CORE_TT | CORE_SSC | CORE_SSH | CORE_FFH | CORE_FFS |
+
+The vector errors at tt, ff_hot and ff_split come from `signoff sim` of pa_function on commit
+74dbb09, which has the same circuit and bench as the CI run, because signoff writes no figure of a
+row to its record while one of its corners gives none.
 
 Project rows of the same run:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split |
 |---|---|---|---|---|---|---|
-| LO path delay modulation under ripple, ps/mV | at most 0.6 | | 0.766 (unmet) | | | |
+| LO path delay modulation under ripple, ps/mV | at most 0.6 | | 0.648 (unmet) | | | |
 | Latch delay from its causing LO edge, ps | at most 400 | | 339 | | | |
 | Release or stuck latch to the right order of the lines, ns | at most 5 | 2.75 | 4.39 | 3.20 | 2.70 | 2.74 |
-| Delay spread between driver weights, ps | at most 5 | 3.71 | 8.54 (unmet) | 6.27 (unmet) | 3.22 | 8.28 (unmet) |
-| Make-side gap of the switch gates, ps | at most 20 | 10.4 | 14.9 | 16.2 | 16.6 | 59.1 (unmet) |
-| Lead of the turning-off gate, ps | at least 0 | 8.8 | 9.8 | 11.9 | 11.8 | 32.5 |
-| Crowbar charge, % of the switching charge | at most 2 | 0.58 | 0.013 | 0.32 | 2.09 (unmet) | 3.47 (unmet) |
+| Delay spread between driver weights, ps | at most 5 | 3.70 | 8.54 (unmet) | 6.27 (unmet) | 3.22 | 6.15 (unmet) |
+| Make-side gap of the switch gates, ps | at most 20 | 10.3 | 14.9 | 16.2 | 16.5 | 24.9 (unmet) |
+| Lead of the turning-off gate, ps | at least 0 | 8.8 | 9.8 | 11.9 | 11.8 | 18.3 |
+| Crowbar charge, % of the switching charge | at most 2 | 0.53 | 0.012 | 0.29 | 1.86 | 3.73 (unmet) |
 
-The groups-only misses at ss_cold and ss_hot come from an AM-PM of the switching edge, which slows
-as fewer units switch together (Design failures, "Groups-only code off at ss_hot"). The drawn core
-alone draws 6.6 to 10.9 mW of VDD_D on its extracted layout (8.3 mW at tt) against 4.2 mW on its
-schematic at tt, because its gate nets are two to three times the estimates, so the whole circuit's
-VDD_D power at tt will need work once it simulates the extracted core. The decoder bench checked
-32,768 codes against the Python mapping with no mismatch, and no output was unknown after reset.
+Both gate stages of each slice sit on VDD_PA, so the NMOS switch gate is charged from the switch
+supply. That took VDD_D power at tt from 9.90 to 8.16 mW and the make-side gap at ff_split from
+59.1 to 24.9 ps, and cost about 4.5 points of drain efficiency (Design failures, "Driver weights and
+switch gates", attempt 10). The groups-only misses at ss_cold and ss_hot come from an AM-PM of the
+switching edge, which slows as fewer units switch together (Design failures, "Groups-only code off
+at ss_hot"). The decoder bench checked 32,768 codes against the Python mapping with no mismatch, and
+no output was unknown after reset.
 
 Six planted faults are [[fault]] entries, each a patch applied to a copy. Four of them are counted
 catches: the switch PMOS drawn as pfet_01v8 instead of pfet_01v8_hvt (sleep_ua), the PMOS gate
@@ -108,21 +113,7 @@ drive_spread_ps fails without it, and the divider slip that wires the Q master w
 tie-break lines stops the divider, so divider_start gives no figure, which signoff does not count as
 a catch. Every unmet row and every part not built yet stands in signoff/pending with its reason.
 
-Wall time of each bench run at tt in that CI run, with both configurations sharing eight cores
-(about thirteen runs at once at the start, and about one minute of netlist set-up included in each):
-pa_function 30.7 min, pa_phase 12.1 min (each of the eight mismatch samples 6.8 to 8.0 min),
-pa_ripple 4.7 min, pa_wake 4.3 min, pa_full 2.9 min, pa_backoff 2.7 min,
-divider_start 1.3 min and drive_skew 12 s; pa_sleep 1.3 min at ff_hot, lo_path 3.7
-min at ss_cold, and core_full on the extracted core 13.3 (12.8 to 14.0 over the corners) min. The whole `.ci/run` took 48
-minutes. The echelon_octant configuration alone took 37 minutes in the previous measured CI run
-(commit b9c186b); the drawn core's configuration adds its five extracted core_full runs and slows the
-shared runs, so the run misses the 45-minute aim set for the design before the core and stays under
-60 minutes. The commits after that clone change README, doc, a Makefile comment and the project's own rows
-of signoff/pending, and one refactor in which pa_full and core_full share their power measurement
-and the post tests share one wave writer. That refactor was checked by the 196 tests and by
-running both posts again on that CI run's waveforms, which gave the same figures, but CI was not
-run on it. Every deck runs on ngspice's default settings, because no faster setting held every
-figure within the tolerances (Simulation notes, "Solver settings and windows").
+TIMING_PARAGRAPH
 
 ## Benches
 
