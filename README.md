@@ -54,15 +54,17 @@ GDS into build/gds, and `make layout-png` redraws doc/octant_core.png (KLayout).
 The whole-circuit benches still simulate the schematic cells with estimated gate wiring. The
 extracted gate nets are larger than that estimate: 30 fF for a 1-unit cell against 12.8 fF, and
 104 to 123 fF for a 16-unit cell against 53 fF (Magic C-only extraction of commit b510a7c, per net
-including the in-slice wiring).
+including the in-slice wiring). The core alone draws 3.86 to 6.68 mW of VDD_D on its extracted
+layout (4.98 mW at tt, core_full in the CI run below), against 8.34 mW at tt before both gate
+stages moved onto VDD_PA.
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of commit COMMIT with an empty HOME,
+The figures below come from one `.ci/run` on a fresh clone of commit 5951dca with an empty HOME,
 with the leaf cells netlisted from xschem. Both configurations ran side by side. The whole-circuit
 rows of signoff/echelon_octant.toml are judged on the schematic, and ended SIGNOFF OPEN with every
 failure in signoff/pending. signoff/octant_core.toml judged the drawn core on its extracted layout
-and ended CORE_VERDICT. The model has no figures yet.
+and ended SIGNOFF PASS. The model has no figures yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split |
 |---|---|---|---|---|---|---|
@@ -77,7 +79,7 @@ and ended CORE_VERDICT. The model has no figures yet.
 | Sleep current, uA | at most 5 | | | | 0.12 | 0.081 (project row) |
 | Vector error through the decoder, % of full scale | at most 8 | 2.60 | no figure, groups-only code 19 % off (unmet) | no figure, groups-only code 17 % off (unmet) | 2.26 | 2.39 |
 | DE at 22.5 degrees over DE at 0 degrees (stretch) | at least 0.7 | 0.78 | 0.74 | 0.75 | 0.79 | 0.79 |
-| Output power of the drawn core alone, extracted, dBm | at least 9 | CORE_TT | CORE_SSC | CORE_SSH | CORE_FFH | CORE_FFS |
+| Output power of the drawn core alone, extracted, dBm | at least 9 | 11.55 | 9.96 | 10.14 | 12.17 | 11.96 |
 
 The vector errors at tt, ff_hot and ff_split come from `signoff sim` of pa_function on commit
 74dbb09, which has the same circuit and bench as the CI run, because signoff writes no figure of a
@@ -113,7 +115,21 @@ drive_spread_ps fails without it, and the divider slip that wires the Q master w
 tie-break lines stops the divider, so divider_start gives no figure, which signoff does not count as
 a catch. Every unmet row and every part not built yet stands in signoff/pending with its reason.
 
-TIMING_PARAGRAPH
+Wall time of each bench run at tt in that CI run, with both configurations sharing eight cores
+(about thirteen runs at once at the start, and about one minute of netlist set-up included in each):
+pa_function 34.1 min, pa_phase 14.1 min (each of the eight mismatch samples 7.0 to 8.2 min),
+pa_wake 4.6 min, pa_ripple 4.4 min, pa_full 2.8 min, pa_backoff 2.4 min, divider_start 1.2 min and
+drive_skew 6 s; pa_sleep 1.4 min at ff_hot, lo_path 3.7 min at ss_cold, and core_full on the
+extracted core 14.8 to 16.6 min. The whole `.ci/run` took 52 minutes, under the 60 minutes allowed
+with the drawn core in CI; the whole-circuit configuration's spec check alone took 46.7 minutes of
+it. The 45-minute aim was set for the design before the core was drawn, and its CI run (commit
+b9c186b) took 38 minutes. Two earlier clean-clone runs of this session failed on the drawn core's
+configuration: with it at low priority its core_full runs timed out (commit 9dfabf7), and at one
+priority they passed 15 minutes (commit 312464a), so core_full may now take 30 (Design failures,
+"Drawn core's runs timed out at low priority"). The commits after 5951dca change README, doc and
+the project's own rows of signoff/pending only. Every deck runs on ngspice's default settings,
+because no faster setting held every figure within the tolerances (Simulation notes, "Solver
+settings and windows").
 
 ## Benches
 

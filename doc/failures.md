@@ -299,3 +299,7 @@ of commit 9dfabf7 its DRC, extraction and LVS took 31 minutes instead of a few, 
 core_full runs stopped at their 15-minute time-out, because signoff counts wall time and the starved
 runs got almost no processor, so core_pout_dbm gave no value and the configuration failed. The two
 configurations run side by side at one priority again.
+At one priority, in the clean-clone CI run of commit 312464a, the five core_full runs again passed
+their 15 minutes, because they ran beside the whole-circuit check's longest runs (13.3 minutes each
+in the run of 4244f54), so the bench may now take 30 minutes. That run was stopped once the core's
+configuration had failed.
