@@ -120,7 +120,7 @@ def test_lo_path(tmp_path, run, slopes):
 
 
 # An NMOS gate that swings to VDD_PA, above VDD_D, gives the same path delays.
-def test_gate_timed_at_half_the_switch_supply(tmp_path, run):
+def test_gate_on_the_switch_supply_gives_the_same_delays(tmp_path, run):
     path_wave(tmp_path, vpa=2.0)
     code, figures, err = run(vpa=2.0)
     assert code == 0, err
