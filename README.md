@@ -126,8 +126,8 @@ it. The 45-minute aim was set for the design before the core was drawn, and its 
 b9c186b) took 38 minutes. Two earlier clean-clone runs of this session failed on the drawn core's
 configuration: with it at low priority its core_full runs timed out (commit 9dfabf7), and at one
 priority they passed 15 minutes (commit 312464a), so core_full may now take 30 (Design failures,
-"Drawn core's runs timed out at low priority"). The commits after 5951dca change README, doc and
-the project's own rows of signoff/pending only. Every deck runs on ngspice's default settings,
+"Drawn core's runs timed out at low priority"). The commits after 5951dca change README, doc, the
+layout picture, the project's own rows of signoff/pending and the name of one test only. Every deck runs on ngspice's default settings,
 because no faster setting held every figure within the tolerances (Simulation notes, "Solver
 settings and windows").
 
