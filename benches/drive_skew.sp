@@ -8,6 +8,7 @@ drive_skew: multiplexer, driver and slices of every weight from one phase line
 .include ../build/xschem/octant_drv_w16.spice
 .include ../build/xschem/octant_slice.spice
 .include ../spice/octant_cell.spice
+.include network.inc
 .param vdd=1.8 vdd_pa=1.8 fc=433.92e6 tedge=60p
 
 * SUPPLIES
@@ -22,6 +23,7 @@ Vpa2 vpa_core vpa2 0
 Vpa4 vpa_core vpa4 0
 Vpa8 vpa_core vpa8 0
 Vpa16 vpa_core vpa16 0
+Vpaheld vpa_core vpaheld 0
 
 * PHASE LINE
 * The divider latch's output stacks (12 um PMOS under a 16 um clock device, 4 um NMOS over
@@ -58,70 +60,50 @@ Rtop4 top4 0 1856
 Rtop8 top8 0 928
 Rtop16 top16 0 464
 
+* FEW UNITS AGAINST A HELD TOP PLATE
+* A 4-unit cell switches into a top plate that the 266 units left off hold through their NMOS
+* switches, with the output network behind it, as in the groups-only code. Its bottom plate edge
+* is compared with the 16-unit cell's into its resistor.
+Xwheld ph0 rest rest rest rest rest rest rest on 0 0 0 0 0 0 0 0 on on on on on on on
++ 0 0 top_held vddv vdd_core vpaheld 0 octant_cell_w4
+Xheld rest top_held vdd_core vpa_core 0 octant_slice units=266
+Xnetwork top_held out_held octant_network
+Rload out_held 0 50
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd_core vpa_core
-+ xw1.mux xw1.xslice.gn xw1.xslice.gp i(vpa1)
-+ @m.xw1.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw1.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-+ @m.xw1.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw1.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw2.mux xw2.xslice.gn xw2.xslice.gp i(vpa2)
-+ @m.xw2.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw2.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-+ @m.xw2.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw2.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw4.mux xw4.xslice.gn xw4.xslice.gp i(vpa4)
-+ @m.xw4.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw4.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-+ @m.xw4.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw4.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw8.mux xw8.xslice.gn xw8.xslice.gp i(vpa8)
-+ @m.xw8.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw8.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-+ @m.xw8.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw8.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-+ xw16.mux xw16.xslice.gn xw16.xslice.gp i(vpa16)
-+ @m.xw16.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw16.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-+ @m.xw16.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw16.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
+save vdd_core vpa_core xw16.xslice.bot xwheld.xslice.bot
+foreach case 1 2 4 8 16 held
+  save xw{$case}.mux xw{$case}.xslice.gn xw{$case}.xslice.gp i(vpa$case)
+  save @m.xw{$case}.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw{$case}.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
+  save @m.xw{$case}.xslice.xmpn.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw{$case}.xslice.xmnn.msky130_fd_pr__nfet_01v8[id]
+  save @m.xw{$case}.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw{$case}.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
+end
 tran 5p 17.4n
 let vdd = v(vdd_core)
 let vpa = v(vpa_core)
-let mux1 = v(xw1.mux)
-let gn1 = v(xw1.xslice.gn)
-let gp1 = v(xw1.xslice.gp)
-let ipa1 = i(vpa1)
-let ips1 = @m.xw1.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
-let ins1 = @m.xw1.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-let ipb1 = @m.xw1.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
-let inb1 = @m.xw1.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-let mux2 = v(xw2.mux)
-let gn2 = v(xw2.xslice.gn)
-let gp2 = v(xw2.xslice.gp)
-let ipa2 = i(vpa2)
-let ips2 = @m.xw2.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
-let ins2 = @m.xw2.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-let ipb2 = @m.xw2.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
-let inb2 = @m.xw2.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-let mux4 = v(xw4.mux)
-let gn4 = v(xw4.xslice.gn)
-let gp4 = v(xw4.xslice.gp)
-let ipa4 = i(vpa4)
-let ips4 = @m.xw4.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
-let ins4 = @m.xw4.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-let ipb4 = @m.xw4.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
-let inb4 = @m.xw4.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-let mux8 = v(xw8.mux)
-let gn8 = v(xw8.xslice.gn)
-let gp8 = v(xw8.xslice.gp)
-let ipa8 = i(vpa8)
-let ips8 = @m.xw8.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
-let ins8 = @m.xw8.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-let ipb8 = @m.xw8.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
-let inb8 = @m.xw8.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-let mux16 = v(xw16.mux)
-let gn16 = v(xw16.xslice.gn)
-let gp16 = v(xw16.xslice.gp)
-let ipa16 = i(vpa16)
-let ips16 = @m.xw16.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
-let ins16 = @m.xw16.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-let ipb16 = @m.xw16.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
-let inb16 = @m.xw16.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-wrdata wave.txt vdd vpa mux1 gn1 gp1 ipa1 ips1 ins1 ipb1 inb1 mux2 gn2 gp2 ipa2 ips2 ins2 ipb2 inb2 mux4 gn4 gp4 ipa4 ips4 ins4 ipb4 inb4 mux8 gn8 gp8 ipa8 ips8 ins8 ipb8 inb8 mux16 gn16 gp16 ipa16 ips16 ins16 ipb16 inb16
-rusage elapsed
+let bot16 = v(xw16.xslice.bot)
+let botheld = v(xwheld.xslice.bot)
+foreach case 1 2 4 8 16 held
+  let mux$case = v(xw{$case}.mux)
+  let gn$case = v(xw{$case}.xslice.gn)
+  let gp$case = v(xw{$case}.xslice.gp)
+  let ipa$case = i(vpa$case)
+  let ips$case = @m.xw{$case}.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
+  let ins$case = @m.xw{$case}.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
+  let ipn$case = @m.xw{$case}.xslice.xmpn.msky130_fd_pr__pfet_01v8_hvt[id]
+  let inn$case = @m.xw{$case}.xslice.xmnn.msky130_fd_pr__nfet_01v8[id]
+  let ipb$case = @m.xw{$case}.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
+  let inb$case = @m.xw{$case}.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
+end
+wrdata wave.txt vdd vpa bot16 botheld
++ mux1 gn1 gp1 ipa1 ips1 ins1 ipn1 inn1 ipb1 inb1
++ mux2 gn2 gp2 ipa2 ips2 ins2 ipn2 inn2 ipb2 inb2
++ mux4 gn4 gp4 ipa4 ips4 ins4 ipn4 inn4 ipb4 inb4
++ mux8 gn8 gp8 ipa8 ips8 ins8 ipn8 inn8 ipb8 inb8
++ mux16 gn16 gp16 ipa16 ips16 ins16 ipn16 inn16 ipb16 inb16
++ muxheld gnheld gpheld ipaheld ipsheld insheld ipnheld innheld ipbheld inbheld
 .endc
 .end

@@ -36,6 +36,7 @@ LATCHES = (("lo_i", "ph6", "I master"), ("lo_ib", "ph0", "I slave"),
 SEGMENTS = (("latch", "ph2", "I master to line 2"), ("line", "mux", "tap and transmission gate"),
             ("driver", "gn", "driver"))
 WEIGHTS = (1, 2, 4, 8, 16)
+DRIVE_CASES = WEIGHTS + ("held",)   # held: 4 units against a top plate held by 266
 MIN_SUPPLY = 1.0            # V, below this a supply column is taken as dead
 CORE_FLAT_DB = 0.1          # carrier drift allowed between the halves of the core's window
 START_CONFIRM_PERIODS = 2
@@ -364,9 +365,18 @@ def gate_timing(t, wave, weight, vdd, vpa, start, stop, periods):
     return timing
 
 
+def bottom_delays(t, wave, case, vdd, vpa, start, stop):
+    """Delay from the multiplexer node to the bottom plate's mid-swing, which moves the other way."""
+    return {edge: float(np.mean(measure.edge_delays(t, wave[f"mux{case}"], -wave[f"bot{case}"],
+                                                    vdd / 2, -vpa / 2, edge, start, stop)))
+            for edge in ("rise", "fall")}
+
+
 def drive_skew(args):
-    names = ["vdd", "vpa"] + [f"{name}{weight}" for weight in WEIGHTS
-                              for name in ("mux", "gn", "gp", "ipa", "ips", "ins", "ipb", "inb")]
+    stages = args.stages.split(",")
+    names = ["vdd", "vpa", "bot16", "botheld"] + [
+        f"{name}{case}" for case in DRIVE_CASES
+        for name in ["mux", "gn", "gp", "ipa"] + [f"i{side}{stage}" for stage in stages for side in "pn"]]
     wave = load("wave.txt", names)
     t = wave["time"]
     stop = window_end(args.start, args.periods)
@@ -379,23 +389,31 @@ def drive_skew(args):
     delays = {"rise": [], "fall": []}
     leads = []
     crowbar = []
-    for weight in WEIGHTS:
-        timing = gate_timing(t, wave, weight, vdd, vpa, args.start, stop, args.periods)
+    for case in DRIVE_CASES:
+        timing = gate_timing(t, wave, case, vdd, vpa, args.start, stop, args.periods)
         for edge, (delay, lead) in timing.items():
-            delays[edge].append(delay)
-            figures[f"delay_{edge}_ps_{weight}"] = 1e12 * delay
-            figures[f"lead_{edge}_ps_{weight}"] = 1e12 * float(np.min(lead))
+            if case in WEIGHTS:
+                delays[edge].append(delay)
+            figures[f"delay_{edge}_ps_{case}"] = 1e12 * delay
+            figures[f"lead_{edge}_ps_{case}"] = 1e12 * float(np.min(lead))
             leads.append(lead)
 
-        # crowbar through the switch and through the PMOS gate buffer
-        shoot = sum(measure.overlap_charge(t, wave[f"{high}{weight}"], wave[f"{low}{weight}"], args.start, stop)
-                    for high, low in (("ips", "ins"), ("ipb", "inb")))
-        drawn = measure.charge(t, wave[f"ipa{weight}"], args.start, stop)
+        # crowbar through the switch and every gate stage on VDD_PA
+        shoot = sum(measure.overlap_charge(t, wave[f"ip{stage}{case}"], wave[f"in{stage}{case}"], args.start, stop)
+                    for stage in stages)
+        drawn = measure.charge(t, wave[f"ipa{case}"], args.start, stop)
         if drawn - shoot <= 0:
-            raise BenchFailure(f"weight {weight}: no switching charge from VDD_PA ({1e15 * drawn:.2f} fC drawn, "
+            raise BenchFailure(f"weight {case}: no switching charge from VDD_PA ({1e15 * drawn:.2f} fC drawn, "
                                f"{1e15 * shoot:.2f} fC of it crowbar)")
         crowbar.append(100 * shoot / (drawn - shoot))
-        figures[f"crowbar_pct_{weight}"] = crowbar[-1]
+        figures[f"crowbar_pct_{case}"] = crowbar[-1]
+
+    # A few units against a held top plate are slower than a full cell into its resistor.
+    bottom = {case: bottom_delays(t, wave, case, vdd, vpa, args.start, stop) for case in (16, "held")}
+    for case, edges in bottom.items():
+        for edge, delay in edges.items():
+            figures[f"bottom_{edge}_ps_{case}"] = 1e12 * delay
+    held_lag = max(bottom["held"][edge] - bottom[16][edge] for edge in ("rise", "fall"))
 
     leads = np.concatenate(leads)
     return {
@@ -403,6 +421,7 @@ def drive_skew(args):
         "skew_ps": 1e12 * float(np.max(leads)),
         "lead_ps": 1e12 * float(np.min(leads)),
         "crowbar_pct": max(crowbar),
+        "held_lag_ps": 1e12 * held_lag,
         **figures,
     }
 
@@ -588,6 +607,8 @@ def parser():
     bench = benches.add_parser("drive_skew")
     bench.add_argument("--start", type=float, required=True)
     bench.add_argument("--periods", type=int, required=True)
+    bench.add_argument("--stages", required=True,
+                       help="device current pairs on VDD_PA, e.g. s,n,b for columns ips/ins, ipn/inn, ipb/inb")
     bench.set_defaults(run=drive_skew)
 
     bench = benches.add_parser("core_full")
