@@ -76,6 +76,7 @@ def full_code(args):
     figures = {
         "pout_dbm": measure.dbm(pout),
         "de_pct": 100 * measure.drain_efficiency(pout, ppa),
+        "overall_pct": 100 * measure.drain_efficiency(pout, ppa + pdd),
         "vdd_d_mw": 1e3 * pdd,
         "pa_mw": 1e3 * ppa,
     }

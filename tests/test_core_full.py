@@ -43,6 +43,7 @@ def test_core_full(tmp_path, post_run):
     assert code == 0
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(14.4), abs=0.01)
     assert figures["de_pct"] == pytest.approx(57.6, rel=1e-3)
+    assert figures["overall_pct"] == pytest.approx(100 * 14.4 / 29.0, rel=1e-3)
     assert figures["vdd_d_mw"] == pytest.approx(4.0, rel=1e-3)
     assert figures["pa_mw"] == pytest.approx(25.0, rel=1e-3)
     assert abs(figures["drift_db"]) < 0.01

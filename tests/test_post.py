@@ -56,6 +56,7 @@ def test_pa_full(tmp_path, run):
     assert code == 0
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(14.4), abs=0.01)
     assert figures["de_pct"] == pytest.approx(36.0, rel=1e-3)
+    assert figures["overall_pct"] == pytest.approx(14.4 / 43.0 * 100, rel=1e-3)
     assert figures["vdd_d_mw"] == pytest.approx(3.0, rel=1e-3)
     assert figures["pa_mw"] == pytest.approx(40.0, rel=1e-3)
 
