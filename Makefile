@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/xschem.mk
 include mk/logic.mk
 
-SELECTS := $(patsubst %,$(BUILD)/benches/select_%.inc,full phase backoff all)
+SELECTS := $(patsubst %,$(BUILD)/benches/select_%.inc,full phase backoff ampm all)
 
-.PHONY: all netlists benches spice-current test signoff check clean setup mismatch crossings layout layout-png
+.PHONY: all netlists benches spice-current test signoff check clean setup mismatch crossings amp-pm layout layout-png
 
 all: netlists benches spice-current
 
@@ -73,6 +73,12 @@ doc/octant_core.png: $(BUILD)/gds/octant_core.gds tools/layout_png.py
 # Outside CI. Each writes a record under results/, failures too.
 mismatch: all
 	$(PYTHON) tools/mismatch.py --samples 50
+
+# The AM-PM line bench at every corner, which sets the decoder's table.
+amp-pm: all
+	-signoff sim signoff/echelon_octant.toml amp_pm -j 5 --out $(BUILD)/amp_pm
+	@mkdir -p results
+	$(PYTHON) tools/amp_pm_record.py $(BUILD)/amp_pm results/amp_pm.csv
 
 CROSSING_BENCHES := divider_start lo_path drive_skew pa_full
 crossings: all

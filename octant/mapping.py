@@ -17,6 +17,13 @@ SCALE = np.cos(np.pi / 8)
 MAX_COUNT = 255
 STEP_DEGREES = 5.625
 
+# AM-PM LINE BENCH
+# Unit counts on line 0 alone, and on line 0 beside line 7 (45 degrees ahead) with the same count,
+# in rising order of the units on, so each window follows a smaller output than its own.
+AMPM_COUNTS = (1, 4, 15, 30, 92, 236)
+AMPM_STEPS = tuple((count, paired) for count in AMPM_COUNTS for paired in (False, True)
+                   if not (paired and 2 * count > MAX_COUNT))
+
 # The per-offset factors are held in unsigned Q0.18, the same table as the RTL. With 18 bits
 # the fixed-point product rounds exactly as the real one for every amplitude and offset, and the
 # only ties (offset 4, odd amplitude, factor 0.5) round upwards.
@@ -62,17 +69,23 @@ def selections(full, amp, phase):
     """Line selects (23 x 8) and off flags (23) of the array for one code."""
     full = _code(full, "full", 1)
     a, b, line_a, line_b = counts(amp, phase)
+    if full:
+        sel = np.zeros((CELLS, LINES), dtype=np.uint8)
+        sel[:, line_a] = 1
+        return sel, np.zeros(CELLS, dtype=np.uint8)
+    return placement(a, b, line_a, line_b)
+
+
+def placement(a, b, line_a, line_b):
+    """Line selects and off flags that put a units on line_a and b units on line_b."""
+    if not (0 <= a and 0 <= b and a + b <= MAX_COUNT):
+        raise ValueError(f"counts {a} and {b} do not fit the array")
     sel = np.zeros((CELLS, LINES), dtype=np.uint8)
     off = np.ones(CELLS, dtype=np.uint8)
 
     def place(cell, line):
         sel[cell, line] = 1
         off[cell] = 0
-
-    if full:
-        for cell in range(CELLS):
-            place(cell, line_a)
-        return sel, off
 
     # unary cells, a first
     sixteens_a, sixteens_b = a >> 4, b >> 4

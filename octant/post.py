@@ -40,6 +40,9 @@ DRIVE_CASES = WEIGHTS + ("held",)   # held: 4 units against a top plate held by 
 MIN_SUPPLY = 1.0            # V, below this a supply column is taken as dead
 CORE_FLAT_DB = 0.1          # carrier drift allowed between the halves of the core's window
 START_CONFIRM_PERIODS = 2
+AMPM_RAW_COUNTS = (15, 30, 92)   # the raw curve's row spans 15 to 236 units
+AMPM_LEVEL = (0.5, 2.0)          # a window's output against its unit count, else a cell is dead or doubled
+AMPM_PAIR_LIMIT_DEG = 10.0       # a pair against its line alone; the off-count part is about 1 degree
 
 
 class BenchFailure(Exception):
@@ -122,6 +125,49 @@ def pa_ripple(args):
         "carrier_dbm": carrier_dbm(bands.carrier),
         "ripple_mv": 1e3 * ripple,
     }
+
+
+# AM-PM
+
+def amp_pm(args):
+    """A line's phase against its own count, and the rotation that follows the units left off.
+
+    With phi(n) the line's own part and k the turn per unit off, the 236-unit line alone as
+    reference: alone(n) = phi(n) + k (236 - n) and beside line 7 pair(n) = phi(n) + k (236 - 2 n).
+    """
+    from octant.mapping import AMPM_STEPS, SCALE
+
+    wave = load("wave.txt", ["vout"])
+    phasors = {step: measure.tone(wave["time"], wave["vout"], FC, args.start + index * args.step, args.periods)
+               for index, step in enumerate(AMPM_STEPS)}
+    reference_count = max(count for count, _ in AMPM_STEPS)
+    reference = phasors[(reference_count, False)]
+    if carrier_dbm(reference) < MIN_CARRIER_DBM:
+        raise BenchFailure(f"{reference_count} units alone give {carrier_dbm(reference):.1f} dBm, "
+                           f"below {MIN_CARRIER_DBM:.0f} dBm")
+
+    figures = {}
+    alone, pair = {}, {}
+    for (count, paired), phasor in phasors.items():
+        expected = count / reference_count * (2 * SCALE if paired else 1)
+        level = abs(phasor) / abs(reference) / expected
+        if not AMPM_LEVEL[0] < level < AMPM_LEVEL[1]:
+            where = "beside line 7" if paired else "alone"
+            raise BenchFailure(f"{count} units {where}: output {level:.3g} times what the count gives")
+        angle = float(measure.wrap_degrees(np.degrees(np.angle(phasor / reference)) - (22.5 if paired else 0)))
+        (pair if paired else alone)[count] = angle
+        if paired and abs(angle - alone[count]) > AMPM_PAIR_LIMIT_DEG:
+            raise BenchFailure(f"{count} units beside line 7 sit {angle - alone[count]:+.1f} degrees from "
+                               f"22.5 degrees past line 0 alone, so line 7 is not 45 degrees ahead")
+        if count != reference_count:
+            figures[f"{'pair' if paired else 'alone'}_deg_{count}"] = angle
+            figures[f"{'pair' if paired else 'alone'}_level_db_{count}"] = 20 * math.log10(level)
+
+    off = sum(count * (alone[count] - pair[count]) for count in pair) / sum(count**2 for count in pair)
+    figures["off_deg_per_unit"] = off
+    for count in pair:
+        figures[f"own_deg_{count}"] = alone[count] - off * (reference_count - count)
+    return {"raw_deg": max(abs(alone[count]) for count in AMPM_RAW_COUNTS), **figures}
 
 
 # SLEEP AND WAKE
@@ -574,6 +620,12 @@ def parser():
     bench.add_argument("--start", type=float, required=True)
     bench.add_argument("--ripple-periods", type=int, default=2)
     bench.set_defaults(run=pa_ripple)
+
+    bench = benches.add_parser("amp_pm")
+    bench.add_argument("--start", type=float, required=True)
+    bench.add_argument("--step", type=float, required=True)
+    bench.add_argument("--periods", type=int, required=True)
+    bench.set_defaults(run=amp_pm)
 
     bench = benches.add_parser("pa_wake")
     bench.add_argument("--en", type=time_list, required=True)

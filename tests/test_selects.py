@@ -24,7 +24,7 @@ def levels_at(text, node, time):
 def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("selects")
     texts = {}
-    for schedule in ("full", "phase", "backoff", "all"):
+    for schedule in ("full", "phase", "backoff", "ampm", "all"):
         path = folder / f"{schedule}.inc"
         subprocess.run([sys.executable, str(ROOT / "tools" / "make_selects.py"), schedule, str(path)], check=True)
         texts[schedule] = path.read_text()
@@ -74,3 +74,17 @@ def test_unknown_schedule_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "make_selects.py"), "spiral", str(tmp_path / "x.inc")],
                             capture_output=True)
     assert result.returncode != 0
+
+
+def test_line_bench_counts_in_each_window(written):
+    from octant.mapping import AMPM_STEPS, UNITS
+    text = written["ampm"]
+    for index, (count, paired) in enumerate(AMPM_STEPS):
+        window = 26e-9 + index * 14.6e-9
+        on = {line: sum(int(UNITS[cell]) for cell in range(23)
+                        if levels_at(text, f"sel{cell}_{line}", window) == 1
+                        and levels_at(text, f"off{cell}", window) == 0)
+              for line in range(8)}
+        assert on[0] == count
+        assert on[7] == (count if paired else 0)
+        assert sum(on.values()) == on[0] + on[7]
