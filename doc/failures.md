@@ -303,3 +303,26 @@ At one priority, in the clean-clone CI run of commit 312464a, the five core_full
 their 15 minutes, because they ran beside the whole-circuit check's longest runs (13.3 minutes each
 in the run of 4244f54), so the bench may now take 30 minutes. That run was stopped once the core's
 configuration had failed.
+
+## Crowbar figure left out the GN stage
+The GN stage has sat on VDD_PA since attempt 10 of "Driver weights and switch gates", but the
+crowbar figure still counted only the switch and the gp buffer, so the GN stage's charge was in the
+denominator and its own overlap was not in the numerator. drive_skew now saves the GN stage's device
+currents and takes the crowbar through every stage on VDD_PA that its post is told of, with a test in
+which a known GN-stage overlap must appear. It also gained a 4-unit cell switching into a top plate
+that 266 off units hold, with the output network behind it, as in the groups-only code; its bottom
+plate edge is printed against the 16-unit cell's into its resistor (held_lag_ps).
+
+With the slice of attempt 10, `signoff sim` of drive_skew at each corner on commit c6ba4af (schematic):
+
+| Corner | crowbar before, % | crowbar with the GN stage, % | worst case | held lag, ps |
+|---|---|---|---|---|
+| tt | 0.53 | 0.65 | 16 units | 62.6 |
+| ss_cold | 0.012 | 0.015 | 1 unit | 112.9 |
+| ss_hot | 0.29 | 0.35 | 8 units | 96.0 |
+| ff_hot | 1.86 (met) | 2.56 (unmet) | 16 units | 66.3 |
+| ff_split | 3.73 | 5.48 | 16 units | 64.5 |
+
+So ff_hot, reported as met, misses 2 %, and the ff_split figure was under-read by a third. The held
+case lags by 63 to 113 ps, which is the AM-PM of "Groups-only code off at ss_hot" seen on the bottom
+plate: the few switching units charge into a top plate that the rest hold still.
