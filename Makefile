@@ -10,13 +10,13 @@ include mk/logic.mk
 
 SELECTS := $(patsubst %,$(BUILD)/benches/select_%.inc,full phase backoff all)
 
-.PHONY: all netlists benches spice-current test signoff check clean setup mismatch crossings layout layout-png
+.PHONY: all netlists benches spice-current test signoff check clean setup mismatch crossings layout layout-png function-holdout
 
 all: netlists benches spice-current
 
 benches: $(SELECTS) $(BUILD)/decoder_cosim.inc
 
-$(BUILD)/benches/select_%.inc: tools/make_selects.py octant/mapping.py
+$(BUILD)/benches/select_%.inc: tools/make_selects.py octant/mapping.py octant/amp_pm_table.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/make_selects.py $* $@
 
@@ -25,6 +25,7 @@ $(BUILD)/benches/select_%.inc: tools/make_selects.py octant/mapping.py
 spice-current:
 	$(PYTHON) tools/make_array.py --check
 	$(PYTHON) tools/make_core.py --check
+	$(PYTHON) tools/amp_pm_table.py --check
 
 test: all
 	$(PYTHON) -m pytest -q tests

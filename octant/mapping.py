@@ -1,6 +1,9 @@
 import operator
+from typing import NamedTuple
 
 import numpy as np
+
+from octant import amp_pm_table
 
 # ARRAY
 CELLS = 23
@@ -17,14 +20,22 @@ SCALE = np.cos(np.pi / 8)
 MAX_COUNT = 255
 STEP_DEGREES = 5.625
 
-# The per-offset factors are held in unsigned Q0.18, the same table as the RTL. With 18 bits
-# the fixed-point product rounds exactly as the real one for every amplitude and offset, and the
-# only ties (offset 4, odd amplitude, factor 0.5) round upwards.
-FACTOR_BITS = 18
-FACTORS = tuple(
-    int(np.floor(SCALE * np.sin(step * np.pi / 32) / np.sin(np.pi / 4) * 2**FACTOR_BITS + 0.5))
-    for step in range(9)
-)
+
+# AM-PM TABLE
+# Angles are in steps of 1/64 of a phase step (4096 to a turn). The fixed-point factors and
+# ratios are generated with the table and included by the RTL, so both round alike.
+class AmpPmTable(NamedTuple):
+    own_phases: tuple   # angle steps for each count 0..255, lead positive
+    off_rate: int       # rotation per unit of a + b below the reference, 1/1024 angle step
+
+
+TABLE = AmpPmTable(tuple(amp_pm_table.OWN_PHASES), amp_pm_table.OFF_RATE)
+ZERO_TABLE = AmpPmTable((0,) * (MAX_COUNT + 1), 0)
+PASSES = 1
+ANGLE_STEPS = amp_pm_table.STEPS_PER_PHASE_STEP
+EIGHTH_TURN = 8 * ANGLE_STEPS
+ANGLE_DEGREES = STEP_DEGREES / ANGLE_STEPS
+COUNT_BITS = amp_pm_table.FACTOR_BITS + amp_pm_table.RATIO_BITS
 
 
 def _code(value, name, top):
@@ -34,34 +45,65 @@ def _code(value, name, top):
     return value
 
 
-def _scaled(amp, step):
-    return (amp * FACTORS[step] + (1 << (FACTOR_BITS - 1))) >> FACTOR_BITS
+def _count(amp, angle, spread):
+    """amp cos(22.5) sin(angle) / sin(spread), rounded to nearest, ties upwards, within 0..255."""
+    if angle < 0:
+        return 0
+    factor = amp_pm_table.FACTORS[angle]
+    ratio = amp_pm_table.RATIOS[spread - amp_pm_table.RATIO_FIRST]
+    return min(MAX_COUNT, (amp * factor * ratio + (1 << (COUNT_BITS - 1))) >> COUNT_BITS)
 
 
-def counts(amp, phase):
+def _solve(amp, target, angle_a, angle_b):
+    """Counts whose components at angle_a and angle_b sum to amp cos(22.5) at the target angle."""
+    spread = angle_b - angle_a
+    a = _count(amp, angle_b - target, spread)
+    b = _count(amp, target - angle_a, spread)
+    if a + b > MAX_COUNT:
+        b = MAX_COUNT - a
+    return a, b
+
+
+def rotation(table, a, b):
+    """Common turn of both lines from the off count, in angle steps, zero at the reference."""
+    bits = amp_pm_table.OFF_RATE_BITS
+    return (table.off_rate * (amp_pm_table.REFERENCE_UNITS - a - b) + (1 << (bits - 1))) >> bits
+
+
+def counts(amp, phase, table=TABLE, passes=PASSES):
     """Unit counts and phase lines for one amplitude and phase code.
 
-    Line La leads line 0 by 45 degrees times the sector and Lb by one sector more. Both counts
-    are rounded to nearest, ties upwards. When a + b exceeds 255, b is cut to 255 - a. Only amp
-    255 at offset 4 reaches that (128 + 128 becomes 128 + 127), and the cut keeps the sixteens
-    within the 15 unary cells.
+    Line La leads line 0 by 45 degrees times the sector and Lb by one sector more. The first
+    counts take the lines at 0 and 45 degrees. Each pass then turns each line by the own phase
+    of its count and both by the off-count rotation, and solves again. Counts are rounded to
+    nearest, ties upwards, and a negative count is 0. When a + b exceeds 255, b is cut to
+    255 - a, which keeps the sixteens within the 15 unary cells.
     """
     amp = _code(amp, "amp", 255)
     phase = _code(phase, "phase", 63)
     sector, offset = phase >> 3, phase & 7
+    target = offset * ANGLE_STEPS
 
-    a = _scaled(amp, 8 - offset)
-    b = _scaled(amp, offset)
-    if a + b > MAX_COUNT:
-        b = MAX_COUNT - a
+    a, b = _solve(amp, target, 0, EIGHTH_TURN)
+    for _ in range(passes):
+        turn = rotation(table, a, b)
+        a, b = _solve(amp, target, table.own_phases[a] + turn, EIGHTH_TURN + table.own_phases[b] + turn)
 
     return a, b, (8 - sector) % 8, (7 - sector) % 8
 
 
-def selections(full, amp, phase):
+def modelled_vector(amp, phase, table=TABLE, passes=PASSES):
+    """Sum of both lines' components as the table models them, in units, in the sector's frame."""
+    a, b, _, _ = counts(amp, phase, table, passes)
+    turn = rotation(table, a, b)
+    angles = np.array([table.own_phases[a] + turn, EIGHTH_TURN + table.own_phases[b] + turn])
+    return complex(np.sum(np.array([a, b]) * np.exp(1j * np.deg2rad(angles * ANGLE_DEGREES))))
+
+
+def selections(full, amp, phase, table=TABLE):
     """Line selects (23 x 8) and off flags (23) of the array for one code."""
     full = _code(full, "full", 1)
-    a, b, line_a, line_b = counts(amp, phase)
+    a, b, line_a, line_b = counts(amp, phase, table)
     sel = np.zeros((CELLS, LINES), dtype=np.uint8)
     off = np.ones(CELLS, dtype=np.uint8)
 

@@ -16,7 +16,6 @@ module octant_decoder (
   localparam int CELLS       = 23;
   localparam int UNARY_CELLS = 15;
   localparam int LINES       = 8;
-  localparam int FACTOR_BITS = 18;
   localparam int GROUP_A     = 15;
   localparam int GROUP_B     = 19;
 
@@ -32,49 +31,70 @@ module octant_decoder (
 
   assign gated_clk = clk & enable_latched;
 
-  // OFFSET FACTORS
-  // cos(22.5) sin(5.625 step) / sin(45) in Q0.18. Fewer bits round some products differently
-  // from the real value.
-  function automatic logic [FACTOR_BITS-1:0] factor(input logic [3:0] step);
-    case (step)
-      4'd0:    factor = 18'd0;
-      4'd1:    factor = 18'd33572;
-      4'd2:    factor = 18'd66820;
-      4'd3:    factor = 18'd99425;
-      4'd4:    factor = 18'd131072;
-      4'd5:    factor = 18'd161457;
-      4'd6:    factor = 18'd190287;
-      4'd7:    factor = 18'd217285;
-      default: factor = 18'd242189;
-    endcase
+  // AM-PM TABLE
+  // The include path is from the project root, where every tool compiles the decoder.
+  `include "rtl/octant_amp_pm.svh"
+
+  localparam int COUNT_BITS  = FACTOR_BITS + RATIO_BITS;
+  localparam int EIGHTH_TURN = 8 * STEPS_PER_PHASE_STEP;
+
+  // amp cos(22.5) sin(angle) / sin(spread), rounded to nearest, within 0..255
+  function automatic logic [7:0] scaled_count(input logic [7:0] amp, input logic signed [11:0] angle,
+                                              input logic signed [11:0] spread);
+    logic [47:0] product;
+    logic [11:0] ratio_index;
+
+    ratio_index = spread - RATIO_FIRST;
+    product = amp * angle_factor(angle[9:0]) * spread_ratio(ratio_index[9:0]) + (48'd1 << (COUNT_BITS - 1));
+    if (angle < 0)
+      scaled_count = 8'd0;
+    else if (product[47:COUNT_BITS] > 255)
+      scaled_count = 8'd255;
+    else
+      scaled_count = product[COUNT_BITS +: 8];
   endfunction
 
   // COUNTS
-  logic [2:0]             sector;
-  logic [2:0]             offset;
-  logic [2:0]             line_a;
-  logic [2:0]             line_b;
-  logic [FACTOR_BITS+7:0] product_a;
-  logic [FACTOR_BITS+7:0] product_b;
-  logic [7:0]             count_a;
-  logic [7:0]             rounded_b;
-  logic [8:0]             count_sum;
-  logic [7:0]             count_b;
+  // Only amp 255 near offset 4 sums above 255, and cutting b back to 255 - a keeps the sixteens
+  // of both counts within the unary cells.
+  logic [2:0]         sector;
+  logic [2:0]         offset;
+  logic [2:0]         line_a;
+  logic [2:0]         line_b;
+  logic signed [11:0] target;
+  logic [7:0]         nominal_a;
+  logic [7:0]         rounded_nominal_b;
+  logic [7:0]         nominal_b;
+  logic signed [9:0]  below_reference;
+  logic signed [21:0] rotation_product;
+  logic signed [11:0] turn;
+  logic signed [11:0] angle_a;
+  logic signed [11:0] angle_b;
+  logic [7:0]         count_a;
+  logic [7:0]         rounded_b;
+  logic [7:0]         count_b;
 
   assign sector = phase[5:3];
   assign offset = phase[2:0];
   assign line_a = 3'd0 - sector;
   assign line_b = 3'd7 - sector;
+  assign target = $signed({3'b0, offset, 6'b0});
 
-  assign product_a = amp * factor(4'd8 - {1'b0, offset}) + (1 << (FACTOR_BITS - 1));
-  assign product_b = amp * factor({1'b0, offset}) + (1 << (FACTOR_BITS - 1));
-  assign count_a   = product_a[FACTOR_BITS +: 8];
-  assign rounded_b = product_b[FACTOR_BITS +: 8];
+  // lines at 0 and 45 degrees
+  assign nominal_a         = scaled_count(amp, EIGHTH_TURN - target, EIGHTH_TURN);
+  assign rounded_nominal_b = scaled_count(amp, target, EIGHTH_TURN);
+  assign nominal_b         = nominal_a + rounded_nominal_b > 255 ? 8'd255 - nominal_a : rounded_nominal_b;
 
-  // Only amp 255 at offset 4 sums to 256, and cutting b back to 255 - a keeps the sixteens of
-  // both counts within the unary cells.
-  assign count_sum = count_a + rounded_b;
-  assign count_b   = count_sum[8] ? 8'd255 - count_a : rounded_b;
+  // each line turned by its own phase, both by the off-count rotation
+  assign below_reference  = REFERENCE_UNITS - $signed({2'b0, nominal_a}) - $signed({2'b0, nominal_b});
+  assign rotation_product = OFF_RATE * below_reference + (22'sd1 <<< (OFF_RATE_BITS - 1));
+  assign turn             = rotation_product >>> OFF_RATE_BITS;
+  assign angle_a          = own_phase(nominal_a) + turn;
+  assign angle_b          = EIGHTH_TURN + own_phase(nominal_b) + turn;
+
+  assign count_a   = scaled_count(amp, angle_b - target, angle_b - angle_a);
+  assign rounded_b = scaled_count(amp, target - angle_a, angle_b - angle_a);
+  assign count_b   = count_a + rounded_b > 255 ? 8'd255 - count_a : rounded_b;
 
   // CELL ASSIGNMENT
   logic [3:0]            sixteens_a;

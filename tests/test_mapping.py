@@ -2,9 +2,11 @@ import numpy as np
 import pytest
 
 from octant import mapping
-from octant.mapping import commanded_vector, counts, selections, units_vector
+from octant.mapping import ZERO_TABLE, commanded_vector, counts, selections, units_vector
 
-# Each count is within half a unit of its real value, so the sum is within one unit.
+# Each count is within half a unit of its real value, so the sum is within one unit. This holds
+# for the uncorrected counts (the zero table), because the AM-PM table turns them off the ideal
+# sum on purpose.
 TOLERANCE = 1.0
 
 
@@ -15,14 +17,23 @@ def every_code():
                 yield full, amp, phase
 
 
-@pytest.fixture(scope="module")
-def decoded():
+def decode(table):
     codes = list(every_code())
-    pairs = [selections(*code) for code in codes]
+    pairs = [selections(*code, table=table) for code in codes]
     sel = np.stack([pair[0] for pair in pairs])
     off = np.stack([pair[1] for pair in pairs])
     commanded = np.array([commanded_vector(*code) for code in codes])
     return sel, off, commanded
+
+
+@pytest.fixture(scope="module")
+def decoded():
+    return decode(ZERO_TABLE)
+
+
+@pytest.fixture(scope="module")
+def decoded_in_use():
+    return decode(mapping.TABLE)
 
 
 def worst_error(decoded, fault=lambda sel, off: (sel, off), gain=1):
@@ -42,8 +53,8 @@ def test_sector_start_at_full_amplitude():
 
 
 def test_equal_counts_go_to_binary_groups():
-    assert counts(30, 4) == (15, 15, 0, 7)
-    sel, off = selections(0, 30, 4)
+    assert counts(30, 4, ZERO_TABLE) == (15, 15, 0, 7)
+    sel, off = selections(0, 30, 4, ZERO_TABLE)
     assert off[:15].all()
     assert not off[15:].any()
     assert sel[15:19, 0].all() and sel[19:23, 7].all()
@@ -51,8 +62,8 @@ def test_equal_counts_go_to_binary_groups():
 
 
 def test_middle_of_sector_two():
-    assert counts(30, 20) == (15, 15, 6, 5)
-    sel, off = selections(0, 30, 20)
+    assert counts(30, 20, ZERO_TABLE) == (15, 15, 6, 5)
+    sel, off = selections(0, 30, 20, ZERO_TABLE)
     assert sel[15:19, 6].all() and sel[19:23, 5].all()
     assert units_vector(sel, off) == pytest.approx(commanded_vector(0, 30, 20), abs=TOLERANCE)
 
@@ -85,13 +96,14 @@ def test_full_code_ignores_amplitude():
 # SUM REDUCTION
 
 def test_only_mid_sector_full_amplitude_is_reduced():
+    scale = np.cos(np.pi / 8) / np.sin(np.pi / 4)
     reduced = []
     for amp in range(256):
         for phase in range(64):
-            a, b, _, _ = counts(amp, phase)
+            a, b, _, _ = counts(amp, phase, ZERO_TABLE)
             assert a + b <= 255
             assert (a >> 4) + (b >> 4) <= 15
-            lag = (amp * mapping.FACTORS[phase & 7] + (1 << 17)) >> 18
+            lag = np.floor(amp * scale * np.sin(np.deg2rad((phase & 7) * 5.625)) + 0.5 + 1e-9)
             if b != lag:
                 reduced.append((amp, phase, a, b))
     assert reduced == [(255, 8 * sector + 4, 128, 127) for sector in range(8)]
@@ -101,7 +113,7 @@ def test_fixed_point_rounds_as_real_product():
     scale = np.cos(np.pi / 8) / np.sin(np.pi / 4)
     for amp in range(256):
         for offset in range(8):
-            a, b, _, _ = counts(amp, offset)
+            a, b, _, _ = counts(amp, offset, ZERO_TABLE)
             real_a = amp * scale * np.sin(np.deg2rad(45 - offset * 5.625))
             real_b = amp * scale * np.sin(np.deg2rad(offset * 5.625))
             # The margin settles the exact ties of offset 4 upwards. Every other product is at
@@ -117,10 +129,22 @@ def test_every_code_gives_commanded_vector(decoded):
     assert worst_error(decoded) <= TOLERANCE
 
 
-def test_every_cell_one_hot_or_off(decoded):
-    sel, off, _ = decoded
-    assert ((sel.sum(axis=-1) == 1) == (off == 0)).all()
-    assert not sel[off == 1].any()
+def test_every_cell_one_hot_or_off(decoded, decoded_in_use):
+    for sel, off, _ in (decoded, decoded_in_use):
+        assert ((sel.sum(axis=-1) == 1) == (off == 0)).all()
+        assert not sel[off == 1].any()
+
+
+def test_cells_carry_the_counts(decoded_in_use):
+    sel, off, _ = decoded_in_use
+    codes = list(every_code())
+    for index in range(0, len(codes), 7):
+        full, amp, phase = codes[index]
+        if full:
+            continue
+        a, b, line_a, line_b = counts(amp, phase)
+        expected = a * mapping.LINE_PHASORS[line_a] + b * mapping.LINE_PHASORS[line_b]
+        assert units_vector(sel[index], off[index]) == pytest.approx(expected, abs=1e-9)
 
 
 # FAULTS THE CHECK MUST CATCH
