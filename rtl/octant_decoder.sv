@@ -55,8 +55,9 @@ module octant_decoder (
   endfunction
 
   // COUNTS
-  // Only amp 255 near offset 4 sums above 255, and cutting b back to 255 - a keeps the sixteens
-  // of both counts within the unary cells.
+  // The table is read once, at the uncorrected counts. A second pass gains under one unit and would
+  // double the logic between the codes and the registers. When a + b exceeds 255 (amp 255 near
+  // offset 4), cutting b back to 255 - a keeps the sixteens of both counts within the unary cells.
   logic [2:0]         sector;
   logic [2:0]         offset;
   logic [2:0]         line_a;
