@@ -24,8 +24,7 @@ WAKE_ORDER_WINDOW = 10e-9
 WAKE_FINAL_PERIODS = 3
 WAKE_FLAT_DB = 0.1          # final value against the periods before it
 WAKE_RISE_DB = 20.0
-BINARY_ONLY_CODE = (0, 30, 20)  # full, amplitude, phase
-BINARY_ONLY_LIMIT = 0.10
+OWN_ERROR_LIMIT = 0.10          # a code's error against its own amplitude
 LO_PERIOD = 1 / (2 * FC)
 LO_PER_RIPPLE = round(2 * FC / FR)
 
@@ -280,23 +279,34 @@ def pa_function(args):
 
     result = measure.vector_error(measured, expected, np.max(np.abs(expected)))
 
-    # Code 30 at phase 20 is carried by the binary groups alone, so its own error is
-    # checked against its own amplitude where the full-scale figure would hide it.
-    binary = [index for index, code in enumerate(codes) if code == BINARY_ONLY_CODE]
-    if not binary:
-        raise BenchFailure(f"{args.codes}: no code with amplitude 30 at phase 20, "
+    # Every code is also held to its own amplitude, where the full-scale figure would hide a small
+    # code's miss. One code must be carried by the binary groups alone, so a dead group shows.
+    if not any(binary_only(code) for code in codes):
+        raise BenchFailure(f"{args.codes}: no code is carried by the binary groups alone, "
                            f"the binary groups go unchecked")
-    for index in binary:
-        target = result.gain * expected[index]
-        own = abs(measured[index] - target) / abs(target)
-        if own > BINARY_ONLY_LIMIT:
-            raise BenchFailure(f"dead binary group: symbol {index} (amplitude 30, phase 20) is off by "
-                               f"{100 * own:.0f} % of its own amplitude, limit {100 * BINARY_ONLY_LIMIT:.0f} %")
+    own = np.abs(np.asarray(measured) - result.gain * expected) / np.abs(result.gain * expected)
+    for index, (code, error) in enumerate(zip(codes, own)):
+        if error > OWN_ERROR_LIMIT:
+            what = "dead binary group: " if binary_only(code) else ""
+            raise BenchFailure(f"{what}symbol {index} (amplitude {code[1]}, phase {code[2]}) is off by "
+                               f"{100 * error:.0f} % of its own amplitude, limit {100 * OWN_ERROR_LIMIT:.0f} %")
 
     figures = {"vector_error_pct": result.worst_pct}
     for index, error in enumerate(result.errors_pct):
         figures[f"vector_error_pct_{index}"] = error
+        figures[f"own_error_pct_{index}"] = 100 * own[index]
     return figures
+
+
+def binary_only(code):
+    """Whether a code turns on no unary cell, so the binary groups alone carry it."""
+    from octant.mapping import UNARY_CELLS, selections
+
+    full, amp, phase = code
+    if full or amp == 0:
+        return False
+    _, off = selections(full, amp, phase)
+    return bool(np.all(off[:UNARY_CELLS]))
 
 
 # TECHNIQUE

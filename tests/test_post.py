@@ -306,7 +306,7 @@ def run_function(run, *extra, codes=CODES):
     return run("pa_function", "--first", FIRST, "--codes", codes, *extra)
 
 
-@pytest.mark.parametrize("first, second", [(0.05, -0.02), (-0.01, 0.08)])
+@pytest.mark.parametrize("first, second", [(0.03, -0.02), (-0.01, 0.08)])
 def test_pa_function(tmp_path, run, first, second):
     # Errors at right angles to their codes, in pairs that cancel in the fitted gain.
     expected = np.array([commanded_vector(*code) for code in code_list()])
@@ -328,31 +328,46 @@ def test_pa_function(tmp_path, run, first, second):
 def test_pa_function_first_symbol_start(tmp_path, run):
     expected = np.array([commanded_vector(*code) for code in code_list()])
     function_wave(tmp_path, GAIN * expected, first_delay=15e-9)
-    code, figures, _ = run_function(run)
-    assert code == 0 and figures["vector_error_pct_0"] > 2
+    assert_fails(run_function(run), "symbol 0 .* of its own amplitude")
     code, figures, _ = run_function(run, "--first-start", FIRST + 25e-9)
     assert code == 0 and figures["vector_error_pct"] < 0.02
 
 
+def binary_index():
+    return next(index for index, code in enumerate(code_list()) if post.binary_only(code))
+
+
 def test_pa_function_passes_a_small_binary_error(tmp_path, run):
     measured = GAIN * np.array([commanded_vector(*code) for code in code_list()])
-    measured[2] *= 0.95
+    index = binary_index()
+    measured[index] *= 0.95
     function_wave(tmp_path, measured)
     code, figures, _ = run_function(run)
     assert code == 0
-    assert figures["vector_error_pct_2"] == pytest.approx(5 * abs(measured[2]) / 0.95 / (270 * abs(GAIN)), abs=0.05)
+    assert figures[f"vector_error_pct_{index}"] == pytest.approx(
+        5 * abs(measured[index]) / 0.95 / (270 * abs(GAIN)), abs=0.05)
+    assert figures[f"own_error_pct_{index}"] == pytest.approx(5.0, abs=0.3)
 
 
 @pytest.mark.parametrize("factor", [0.0, 0.8])
 def test_pa_function_fails_on_dead_binary_group(tmp_path, run, factor):
     measured = GAIN * np.array([commanded_vector(*code) for code in code_list()])
-    measured[2] *= factor
+    measured[binary_index()] *= factor
     function_wave(tmp_path, measured)
     assert_fails(run_function(run), "dead binary group")
 
 
+# Any code, not only the groups-only one, must land within 10 % of its own amplitude.
+@pytest.mark.parametrize("index", [1, 5])
+def test_pa_function_fails_on_any_code_off_its_own_amplitude(tmp_path, run, index):
+    measured = GAIN * np.array([commanded_vector(*code) for code in code_list()])
+    measured[index] *= np.exp(1j * np.radians(7.0))
+    function_wave(tmp_path, measured)
+    assert_fails(run_function(run), f"symbol {index} .* off by 1[12] % of its own amplitude")
+
+
 def test_pa_function_needs_the_binary_code(tmp_path, run):
-    codes = [code for code in code_list() if code != (0, 30, 20)]
+    codes = [code for code in code_list() if not post.binary_only(code)]
     (tmp_path / "short.codes").write_text("".join(f"{full} {amp} {phase}\n" for full, amp, phase in codes))
     function_wave(tmp_path, GAIN * np.array([commanded_vector(*code) for code in codes]))
     assert_fails(run_function(run, codes=tmp_path / "short.codes"), "binary groups go unchecked")
