@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1840 180 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1890 120 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2220 120 0 0 {name=MPM
 L=0.15
-W=7.8
+W=8.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 2240 180 0 1 {name=l31 lab=VDDV}
 C {devices/lab_pin.sym} 2290 120 0 1 {name=l32 lab=VDDV}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 300 0 0 {name=MNM
 L=0.15
-W=4.09
+W=4.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
