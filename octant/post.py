@@ -36,9 +36,13 @@ LATCHES = (("lo_i", "ph6", "I master"), ("lo_ib", "ph0", "I slave"),
 SEGMENTS = (("latch", "ph2", "I master to line 2"), ("line", "mux", "tap and transmission gate"),
             ("driver", "gn", "driver"))
 WEIGHTS = (1, 2, 4, 8, 16)
+DRIVE_CASES = WEIGHTS + ("held",)   # held: 4 units against a top plate held by 266
 MIN_SUPPLY = 1.0            # V, below this a supply column is taken as dead
 CORE_FLAT_DB = 0.1          # carrier drift allowed between the halves of the core's window
 START_CONFIRM_PERIODS = 2
+AMPM_RAW_COUNTS = (15, 30, 92)   # the raw curve's row spans 15 to 236 units
+AMPM_LEVEL = (0.5, 2.0)          # a window's output against its unit count, else a cell is dead or doubled
+AMPM_PAIR_LIMIT_DEG = 10.0       # a pair against its line alone; the off-count part is about 1 degree
 
 
 class BenchFailure(Exception):
@@ -75,6 +79,7 @@ def full_code(args):
     figures = {
         "pout_dbm": measure.dbm(pout),
         "de_pct": 100 * measure.drain_efficiency(pout, ppa),
+        "overall_pct": 100 * measure.drain_efficiency(pout, ppa + pdd),
         "vdd_d_mw": 1e3 * pdd,
         "pa_mw": 1e3 * ppa,
     }
@@ -120,6 +125,49 @@ def pa_ripple(args):
         "carrier_dbm": carrier_dbm(bands.carrier),
         "ripple_mv": 1e3 * ripple,
     }
+
+
+# AM-PM
+
+def amp_pm(args):
+    """A line's phase against its own count, and the rotation that follows the units left off.
+
+    With phi(n) the line's own part and k the turn per unit off, the 236-unit line alone as
+    reference: alone(n) = phi(n) + k (236 - n) and beside line 7 pair(n) = phi(n) + k (236 - 2 n).
+    """
+    from octant.mapping import AMPM_STEPS, SCALE
+
+    wave = load("wave.txt", ["vout"])
+    phasors = {step: measure.tone(wave["time"], wave["vout"], FC, args.start + index * args.step, args.periods)
+               for index, step in enumerate(AMPM_STEPS)}
+    reference_count = max(count for count, _ in AMPM_STEPS)
+    reference = phasors[(reference_count, False)]
+    if carrier_dbm(reference) < MIN_CARRIER_DBM:
+        raise BenchFailure(f"{reference_count} units alone give {carrier_dbm(reference):.1f} dBm, "
+                           f"below {MIN_CARRIER_DBM:.0f} dBm")
+
+    figures = {}
+    alone, pair = {}, {}
+    for (count, paired), phasor in phasors.items():
+        expected = count / reference_count * (2 * SCALE if paired else 1)
+        level = abs(phasor) / abs(reference) / expected
+        if not AMPM_LEVEL[0] < level < AMPM_LEVEL[1]:
+            where = "beside line 7" if paired else "alone"
+            raise BenchFailure(f"{count} units {where}: output {level:.3g} times what the count gives")
+        angle = float(measure.wrap_degrees(np.degrees(np.angle(phasor / reference)) - (22.5 if paired else 0)))
+        (pair if paired else alone)[count] = angle
+        if paired and abs(angle - alone[count]) > AMPM_PAIR_LIMIT_DEG:
+            raise BenchFailure(f"{count} units beside line 7 sit {angle - alone[count]:+.1f} degrees from "
+                               f"22.5 degrees past line 0 alone, so line 7 is not 45 degrees ahead")
+        if count != reference_count:
+            figures[f"{'pair' if paired else 'alone'}_deg_{count}"] = angle
+            figures[f"{'pair' if paired else 'alone'}_level_db_{count}"] = 20 * math.log10(level)
+
+    off = sum(count * (alone[count] - pair[count]) for count in pair) / sum(count**2 for count in pair)
+    figures["off_deg_per_unit"] = off
+    for count in pair:
+        figures[f"own_deg_{count}"] = alone[count] - off * (reference_count - count)
+    return {"raw_deg": max(abs(alone[count]) for count in AMPM_RAW_COUNTS), **figures}
 
 
 # SLEEP AND WAKE
@@ -364,9 +412,18 @@ def gate_timing(t, wave, weight, vdd, vpa, start, stop, periods):
     return timing
 
 
+def bottom_delays(t, wave, case, vdd, vpa, start, stop):
+    """Delay from the multiplexer node to the bottom plate's mid-swing, which moves the other way."""
+    return {edge: float(np.mean(measure.edge_delays(t, wave[f"mux{case}"], -wave[f"bot{case}"],
+                                                    vdd / 2, -vpa / 2, edge, start, stop)))
+            for edge in ("rise", "fall")}
+
+
 def drive_skew(args):
-    names = ["vdd", "vpa"] + [f"{name}{weight}" for weight in WEIGHTS
-                              for name in ("mux", "gn", "gp", "ipa", "ips", "ins", "ipb", "inb")]
+    stages = args.stages.split(",")
+    names = ["vdd", "vpa", "bot16", "botheld"] + [
+        f"{name}{case}" for case in DRIVE_CASES
+        for name in ["mux", "gn", "gp", "ipa"] + [f"i{side}{stage}" for stage in stages for side in "pn"]]
     wave = load("wave.txt", names)
     t = wave["time"]
     stop = window_end(args.start, args.periods)
@@ -379,23 +436,31 @@ def drive_skew(args):
     delays = {"rise": [], "fall": []}
     leads = []
     crowbar = []
-    for weight in WEIGHTS:
-        timing = gate_timing(t, wave, weight, vdd, vpa, args.start, stop, args.periods)
+    for case in DRIVE_CASES:
+        timing = gate_timing(t, wave, case, vdd, vpa, args.start, stop, args.periods)
         for edge, (delay, lead) in timing.items():
-            delays[edge].append(delay)
-            figures[f"delay_{edge}_ps_{weight}"] = 1e12 * delay
-            figures[f"lead_{edge}_ps_{weight}"] = 1e12 * float(np.min(lead))
+            if case in WEIGHTS:
+                delays[edge].append(delay)
+            figures[f"delay_{edge}_ps_{case}"] = 1e12 * delay
+            figures[f"lead_{edge}_ps_{case}"] = 1e12 * float(np.min(lead))
             leads.append(lead)
 
-        # crowbar through the switch and through the PMOS gate buffer
-        shoot = sum(measure.overlap_charge(t, wave[f"{high}{weight}"], wave[f"{low}{weight}"], args.start, stop)
-                    for high, low in (("ips", "ins"), ("ipb", "inb")))
-        drawn = measure.charge(t, wave[f"ipa{weight}"], args.start, stop)
+        # crowbar through the switch and every gate stage on VDD_PA
+        shoot = sum(measure.overlap_charge(t, wave[f"ip{stage}{case}"], wave[f"in{stage}{case}"], args.start, stop)
+                    for stage in stages)
+        drawn = measure.charge(t, wave[f"ipa{case}"], args.start, stop)
         if drawn - shoot <= 0:
-            raise BenchFailure(f"weight {weight}: no switching charge from VDD_PA ({1e15 * drawn:.2f} fC drawn, "
+            raise BenchFailure(f"weight {case}: no switching charge from VDD_PA ({1e15 * drawn:.2f} fC drawn, "
                                f"{1e15 * shoot:.2f} fC of it crowbar)")
         crowbar.append(100 * shoot / (drawn - shoot))
-        figures[f"crowbar_pct_{weight}"] = crowbar[-1]
+        figures[f"crowbar_pct_{case}"] = crowbar[-1]
+
+    # A few units against a held top plate are slower than a full cell into its resistor.
+    bottom = {case: bottom_delays(t, wave, case, vdd, vpa, args.start, stop) for case in (16, "held")}
+    for case, edges in bottom.items():
+        for edge, delay in edges.items():
+            figures[f"bottom_{edge}_ps_{case}"] = 1e12 * delay
+    held_lag = max(bottom["held"][edge] - bottom[16][edge] for edge in ("rise", "fall"))
 
     leads = np.concatenate(leads)
     return {
@@ -403,6 +468,7 @@ def drive_skew(args):
         "skew_ps": 1e12 * float(np.max(leads)),
         "lead_ps": 1e12 * float(np.min(leads)),
         "crowbar_pct": max(crowbar),
+        "held_lag_ps": 1e12 * held_lag,
         **figures,
     }
 
@@ -555,6 +621,12 @@ def parser():
     bench.add_argument("--ripple-periods", type=int, default=2)
     bench.set_defaults(run=pa_ripple)
 
+    bench = benches.add_parser("amp_pm")
+    bench.add_argument("--start", type=float, required=True)
+    bench.add_argument("--step", type=float, required=True)
+    bench.add_argument("--periods", type=int, required=True)
+    bench.set_defaults(run=amp_pm)
+
     bench = benches.add_parser("pa_wake")
     bench.add_argument("--en", type=time_list, required=True)
     bench.add_argument("--stop", type=float, required=True)
@@ -588,6 +660,8 @@ def parser():
     bench = benches.add_parser("drive_skew")
     bench.add_argument("--start", type=float, required=True)
     bench.add_argument("--periods", type=int, required=True)
+    bench.add_argument("--stages", required=True,
+                       help="device current pairs on VDD_PA, e.g. s,n,b for columns ips/ins, ipn/inn, ipb/inb")
     bench.set_defaults(run=drive_skew)
 
     bench = benches.add_parser("core_full")
