@@ -326,3 +326,66 @@ With the slice of attempt 10, `signoff sim` of drive_skew at each corner on comm
 So ff_hot, reported as met, misses 2 %, and the ff_split figure was under-read by a third. The held
 case lags by 63 to 113 ps, which is the AM-PM of "Groups-only code off at ss_hot" seen on the bottom
 plate: the few switching units charge into a top plate that the rest hold still.
+
+## Slice gate interface behind an input inverter
+The slice now takes GPI into a small input inverter on VPA (0.8 um hvt pull-up, 0.42 um pull-down),
+then a restoring inverter, and only then the GN stage and the gp buffer, so the two gate stages see a
+full-swing edge on one supply and their make devices can be strong. GPI carries 1.22 um of gate per
+unit instead of 4.04 um. GPI low still holds GN high and gp at VPA, because the two inverters keep the
+polarity.
+
+The first form fed both gate stages from one restoring node and set the dead time by threshold skew
+(lvt pull-down in the GN stage, standard pull-up in the gp buffer). It met the lead, but the gate
+stages conducted through while that node crossed both thresholds, and with every stage counted the
+crowbar reached 3.9 to 5.6 % at ff_split. Each inverter in front of a gate stage therefore has a split
+output: its PMOS drives one node and its NMOS another, joined by a minimum pass pair (nfet gate on VPA,
+pfet gate on VSS). The PMOS gates of the next stage hang on the PMOS side and the NMOS gates on the
+NMOS side, so on every edge the turning-off device of each stage moves before the turning-on one.
+The lvt break device of the GN stage and the standard break device of the gp buffer still set which
+switch gate moves first.
+
+Each attempt is a scratch deck, a copy of a drive_skew run folder with the slice and drivers
+replaced, unless a commit is named. "All stages" is the crowbar through the switch and every gate
+stage, computed from the same waves as the post now does.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | one restoring node, GN stage 3 um hvt up and 1 um lvt down, gp buffer 3 um up and 1.5 um down | lead -2.6 ps at tt, gates overlap |
+| 2 | gp buffer pull-up 6 um, GN pull-down 2 um lvt, restoring 2/1 um | lead 13.7 to 21.1 ps, make-side gap 32.7 ps at ss_cold, all stages 5.6 % at ff_split |
+| 3 | input pull-up 0.42 um, restoring 3/1.5 um, gp buffer 5/1.5 um | gap 14.8 ps, all stages 3.9 % at ff_split (gp buffer 10.9 fC a unit, GN stage 5.2 fC) |
+| 4 | restoring 4/2 um | all stages 4.1 % at ff_split, the restoring inverter's own crowbar rose to 8.2 fC |
+| 5 | split output on the restoring inverter (1 um pass pair) | all stages 2.2 % at ff_split, gap 20.1 ps |
+| 6 | pass pair at 0.42 um, gp buffer pull-down 2 um | all stages 1.9 % at ff_split, gap 26.1 ps at ss_cold |
+| 7 | GN pull-up 4 um hvt, gp buffer pull-down 3 um | gap 8.6 ps at ss_cold, all stages 2.0 % at ff_split |
+| 8 | split output on the input inverter as well | all stages 1.7 % at ff_split |
+| 9 | pass pairs at L = 0.3 um, input pull-up 0.6 um at L = 0.25 um | all stages 1.2 % at ff_split, but at ss_cold a gate answered only after half a carrier period |
+| 10 | input pull-up 0.8 um, restoring pass pair at L = 0.22 um (commit ebef8e7) | met at tt, ss_hot, ff_hot and ff_split, spread 6.75 ps at ss_cold |
+| 11 | 1- and 2-unit driver pads 8.1 and 5.75 um (commit ef50b08) | every drive row met at every corner |
+
+The drivers lost most of their load, so each weight was resized in whole units of 2.4/1.5 um (1, 1,
+1, 2 and 3 units for 1 to 16 units), with dummy units that load the multiplexer node like 3 units and
+GPI pads in the input inverter's flavours. drive_skew on the schematic with the crowbar counted
+through every stage (commit 88f5275 at tt and ff_split, ef50b08 elsewhere with the switch and gp
+buffer only):
+
+| Corner | spread, ps | gap, ps | lead, ps | crowbar, % |
+|---|---|---|---|---|
+| tt | 3.55 | 9.27 | 2.68 | 0.33 |
+| ss_cold | 4.39 | 13.71 | 9.08 | 0.003 |
+| ss_hot | 4.45 | 10.51 | 1.81 | 0.13 |
+| ff_hot | 4.41 | 14.54 | 10.03 | 0.66 |
+| ff_split | 2.80 | 14.58 | 10.21 | 1.69 |
+
+The AM-PM did not fall far enough. On a scratch copy of pa_full at ss_hot with 236, 92, 30 and 15
+units on line 0 alone, the phase moved by -5.44, -8.21 and -9.14 degrees from the 236-unit phase
+(slice of commit ebef8e7), against 12.3 degrees with the weak make edges and the 6-degree budget. An
+earlier form with make devices of 3 and 2 um reached -6.06 degrees at 92 units. What is left is
+mostly the switch's own resistance into a top plate that the off units hold: the hvt PMOS switch
+(about 1 kohm at ss_hot) into a 40 fF unit is a 40 ps time constant, and the share of it that a unit
+sees falls from 94 % at 15 units to 13 % at 236.
+
+The stronger gate drive is paid from VDD_PA. pa_full at ss_hot gave 10.42 dBm and 36.66 % drain
+efficiency (30.06 mW from VDD_PA, commit ebef8e7), and at tt 11.68 dBm, 38.24 % and 6.48 mW of
+VDD_D (commit 88f5275), against 58.96 % and 8.16 mW before. At ff_split the input inverter's hvt
+pull-up conducts 0.104 uA a unit while GPI is high (VDD_D 1.62 V, VDD_PA 1.98 V), 28 uA over 270
+units (drive_skew at ff_split, commit 88f5275).
