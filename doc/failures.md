@@ -389,3 +389,24 @@ efficiency (30.06 mW from VDD_PA, commit ebef8e7), and at tt 11.68 dBm, 38.24 % 
 VDD_D (commit 88f5275), against 58.96 % and 8.16 mW before. At ff_split the input inverter's hvt
 pull-up conducts 0.104 uA a unit while GPI is high (VDD_D 1.62 V, VDD_PA 1.98 V), 28 uA over 270
 units (drive_skew at ff_split, commit 88f5275).
+
+## A line's phase follows its own unit count
+The AM-PM line bench (amp_pm) puts 1, 4, 15, 30, 92 and 236 units on line 0 alone, and each count
+below 236 again beside line 7 carrying the same count, and prints each phase against the 236-unit
+line alone. The pairs separate a line's own part from the turn that follows the units left off.
+On the slice with weak make edges (attempt 10 of "Driver weights and switch gates"), `signoff sim`
+of amp_pm at each corner on commit 4d4fbe4 (schematic), degrees:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_split |
+|---|---|---|---|---|---|
+| 92 units alone | -4.13 | -8.36 | -7.21 | -3.69 | -3.76 |
+| 30 units alone | -5.90 | -12.18 | -10.56 | -5.22 | -5.23 |
+| 15 units alone (the row, at most 6) | -6.40 | -13.43 | -11.78 | -5.55 | -5.42 |
+| 4 units alone | -6.69 | -13.77 | -12.27 | -5.85 | -5.57 |
+| 1 unit alone | -6.67 | -14.57 | -12.60 | -5.62 | -5.03 |
+| turn per unit left off | -0.0083 | -0.0241 | -0.0179 | -0.0092 | -0.0094 |
+| own part at 15 units | -4.57 | -8.11 | -7.83 | -3.52 | -3.34 |
+
+The row misses at tt, ss_cold and ss_hot, and the raw curve's spread from ss_cold to ff_hot is
+7.9 degrees at 15 units against its 5-degree budget. The part that follows the units left off is
+larger than planned: 4.0 degrees from 15 to 236 units at ss_hot against about 1.4.
