@@ -100,12 +100,13 @@ Cline7 ph7 0 60f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux0 xslice.gn vdd_core vddlo xlo_supply.vf
+save lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux0 gpi_far xslice.gn vdd_core vddlo xlo_supply.vf
 tran 20p 126n
 let mux = v(mux0)
+let gpi = v(gpi_far)
 let gn = v(xslice.gn)
 let vdd = v(vdd_core)
 let vfilter = v(xlo_supply.vf)
-wrdata lo_path.txt lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux gn vdd vfilter vddlo
+wrdata lo_path.txt lo_i lo_ib lo_q lo_qb ph0 ph1 ph2 ph6 ph7 mux gpi gn vdd vfilter vddlo
 .endc
 .end

@@ -31,9 +31,10 @@ LO_PER_RIPPLE = round(2 * FC / FR)
 # clock, output and name of each divider latch
 LATCHES = (("lo_i", "ph6", "I master"), ("lo_ib", "ph0", "I slave"),
            ("lo_q", "ph7", "Q master"), ("lo_qb", "ph1", "Q slave"))
-# segments of the measured path: LO_I to line 2, line 2 to the multiplexer node, that node to GN
+# segments of the measured path: LO_I to line 2, line 2 to the multiplexer node, that node to the
+# slices' GPI, and GPI to GN through the slice's gate interface on VDD_PA
 SEGMENTS = (("latch", "ph2", "I master to line 2"), ("line", "mux", "tap and transmission gate"),
-            ("driver", "gn", "driver"))
+            ("driver", "gpi", "driver"), ("slice", "gn", "slice gate interface"))
 WEIGHTS = (1, 2, 4, 8, 16)
 DRIVE_CASES = WEIGHTS + ("held",)   # held: 4 units against a top plate held by 266
 MIN_SUPPLY = 1.0            # V, below this a supply column is taken as dead
@@ -333,7 +334,8 @@ def pa_backoff(args):
 # LO PATH
 
 def lo_path(args):
-    columns = ["lo_i", "lo_ib", "lo_q", "lo_qb", "ph0", "ph1", "ph2", "ph6", "ph7", "mux", "gn", "vdd", "vfilter", "vddlo"]
+    columns = ["lo_i", "lo_ib", "lo_q", "lo_qb", "ph0", "ph1", "ph2", "ph6", "ph7", "mux", "gpi", "gn", "vdd",
+               "vfilter", "vddlo"]
     wave = load("lo_path.txt", columns)
     t = wave["time"]
     level = args.vdd / 2
@@ -387,11 +389,13 @@ def lo_path(args):
         "latch_ps_per_mv": sensitivity(segments["latch"]),
         "line_ps_per_mv": sensitivity(segments["line"]),
         "driver_ps_per_mv": sensitivity(segments["driver"]),
+        "slice_ps_per_mv": sensitivity(segments["slice"]),
         "sensitivity_phase_deg": math.degrees(math.atan2(phase.imag, phase.real)),
         "lo_path_ps": 1e12 * float(np.mean(path)),
         "latch_ps": 1e12 * worst_latch,
         "line_ps": 1e12 * float(np.mean(segments["line"])),
         "driver_ps": 1e12 * float(np.mean(segments["driver"])),
+        "slice_ps": 1e12 * float(np.mean(segments["slice"])),
         "vddlo_v": measure.mean(t, wave["vddlo"], args.start, stop),
         "lo_header_mv": 1e3 * measure.mean(t, wave["vfilter"] - wave["vddlo"], args.start, stop),
         "vddlo_ripple_mv": 1e3 * abs(vddlo_ripple),

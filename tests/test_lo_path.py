@@ -45,8 +45,8 @@ def vddlo_ripple(t):
     return VDDLO_RIPPLE * np.sin(OMEGA_R * t - VDDLO_LAG)
 
 
-def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, latches=None, ripple=RIPPLE,
-              stopped=None, vpa=VDD):
+def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, slice_slope=0.05, latches=None,
+              ripple=RIPPLE, stopped=None, vpa=VDD):
     """Path delays in ps/mV of their own supply: the latch on VDDLO, the rest on VDD_D."""
     latches = {"I master": 250e-12, "I slave": 240e-12, "Q master": 260e-12, "Q slave": 245e-12, **(latches or {})}
     t = uneven_time(STOP)
@@ -55,6 +55,7 @@ def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, latches
     latch = latches["I master"] - 1e-9 * latch_slope * vddlo_ripple(rising)
     line = 110e-12 - 1e-9 * line_slope * vdd_ripple(rising, ripple)
     driver = 220e-12 + 10e-12 * (-1.0) ** np.arange(len(rising)) - 1e-9 * driver_slope * vdd_ripple(rising, ripple)
+    gate = 400e-12 - 1e-9 * slice_slope * vdd_ripple(rising, ripple)
     line2 = rising + latch
 
     columns = {
@@ -69,7 +70,8 @@ def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, latches
         "ph6": edges_wave(t, line2, VDD),
         "ph7": edges_wave(t, rising + LO_PERIOD / 4 + latches["Q master"], VDD),
         "mux": edges_wave(t, line2 + line, VDD),
-        "gn": vpa - edges_wave(t, line2 + line + driver, vpa),
+        "gpi": edges_wave(t, line2 + line + driver, VDD),
+        "gn": vpa - edges_wave(t, line2 + line + driver + gate, vpa),
         "vdd": VDD + vdd_ripple(t, ripple),
         "vfilter": VDD - VDDLO_DROP + HEADER_DROP + vddlo_ripple(t),
         "vddlo": VDD - VDDLO_DROP + vddlo_ripple(t),
@@ -79,11 +81,12 @@ def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, latches
     write_wave(folder / "lo_path.txt", columns)
 
 
-def expected_phasors(latch_slope, line_slope, driver_slope):
+def expected_phasors(latch_slope, line_slope, driver_slope, slice_slope=0.05):
     """Delay phasors in ps and the VDD_D phasor in mV, sin(x) being cos(x - 90 degrees)."""
     supply = 1e3 * RIPPLE * cmath.exp(-0.5j * math.pi)
     own = 1e3 * VDDLO_RIPPLE * cmath.exp(-1j * (VDDLO_LAG + 0.5 * math.pi))
-    return supply, {"latch": -latch_slope * own, "line": -line_slope * supply, "driver": -driver_slope * supply}
+    return supply, {"latch": -latch_slope * own, "line": -line_slope * supply, "driver": -driver_slope * supply,
+                    "slice": -slice_slope * supply}
 
 
 @pytest.fixture
@@ -106,12 +109,14 @@ def test_lo_path(tmp_path, run, slopes):
     assert figures["latch_ps_per_mv"] == pytest.approx(abs(segments["latch"]) / abs(supply), rel=0.01)
     assert figures["line_ps_per_mv"] == pytest.approx(abs(segments["line"]) / abs(supply), rel=0.01)
     assert figures["driver_ps_per_mv"] == pytest.approx(abs(segments["driver"]) / abs(supply), rel=0.01)
+    assert figures["slice_ps_per_mv"] == pytest.approx(abs(segments["slice"]) / abs(supply), rel=0.01)
     phase = math.degrees(cmath.phase(total / supply))
     assert measure.wrap_degrees(figures["sensitivity_phase_deg"] - phase) == pytest.approx(0, abs=1.5)
 
-    assert figures["lo_path_ps"] == pytest.approx(250 + 110 + 220, abs=0.2)
+    assert figures["lo_path_ps"] == pytest.approx(250 + 110 + 220 + 400, abs=0.2)
     assert figures["line_ps"] == pytest.approx(110, abs=0.2)
     assert figures["driver_ps"] == pytest.approx(220, abs=0.2)
+    assert figures["slice_ps"] == pytest.approx(400, abs=0.2)
     assert figures["latch_ps"] == pytest.approx(260, abs=0.2)
     assert figures["vddlo_v"] == pytest.approx(VDD - VDDLO_DROP, abs=0.5e-3)
     assert figures["lo_header_mv"] == pytest.approx(1e3 * HEADER_DROP, abs=0.01)
@@ -125,7 +130,7 @@ def test_gate_on_the_switch_supply_gives_the_same_delays(tmp_path, run):
     code, figures, err = run(vpa=2.0)
     assert code == 0, err
     assert figures["driver_ps"] == pytest.approx(220, abs=0.2)
-    assert figures["lo_path_ps"] == pytest.approx(250 + 110 + 220, abs=0.2)
+    assert figures["lo_path_ps"] == pytest.approx(250 + 110 + 220 + 400, abs=0.2)
 
 
 def test_lo_path_sign_shows(tmp_path, run):
