@@ -253,3 +253,116 @@ unit slice and a header on the kit's models.
        drive_skew covers. en_cell and the array's port for it were later removed from the enable
        network and the netlists.
      - drive_skew spread at every corner covers the 4-unit load
+
+Fourth round: the corners landing, the first drawing and the slice's gate interface
+-----------------------------------------------------------------------------------
+
+After the corners work landed, one reviewer read the netlists, the layout script and the failure
+notes and ran three short decks. Two fresh reviewers then read the revised plan alone, the second
+after the plan had joined the slice's gate stages in a cross-coupled pair. The architecture is the
+one after these findings. Where a part is not built yet, the entry names it and signoff/pending
+holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AM-PM: a line's component arrives later the fewer units it carries, because each unit
+       charges into a top plate that the rest hold still. The groups-only code missed by 17 % of
+       its own amplitude at ss_hot and 19 % at ss_cold, so the function row gave no figure there.
+     - serious
+     - Stronger make edges from the slice's new gate interface, and a fixed AM-PM table in the
+       decoder (each line turned by its own count's phase, both by one rotation for a + b, angles
+       in 1/64 of a phase step), set once from the line bench's runs at every corner. pa_function
+       now holds every code to 10 % of its own amplitude.
+     - amp_pm (row amp_pm_raw_deg at ss_hot); make amp-pm (results/amp_pm.csv); pa_function at
+       every corner (rows function_tt and function); make function-holdout
+   * - The first drawing couples the gate tracks (20 to 38 fF between cells) and hides their
+       resistance, so the driver spread on the extraction reached 34 to 53 ps.
+     - serious
+     - Binary groups next to their drivers, spacing and shields, and the tracks' ladder in the
+       folded netlist. Not built yet: it comes with the drawn core's move into the whole-circuit
+       benches.
+     - drawn_array in signoff/pending; drive_skew on the folded extraction once built
+   * - GPI at VDD_D drives gate stages on VDD_PA, so the dead time moves with the split and the
+       make edges must stay weak.
+     - serious
+     - Each slice takes GPI into its own input inverter on VDD_PA. The drivers stay on VDD_D. At
+       ff_split the input inverter's hvt pull-up conducts 0.104 uA a unit while GPI is high,
+       28 uA over the array.
+     - drive_skew at every corner and at the crossings; pa_full and pa_sleep at ff_split
+   * - The crowbar figure left out the GN stage (ff_hot read 1.86 % and met, 2.56 % counted), and
+       drive_skew never saw a small component against a held top plate.
+     - serious
+     - drive_skew counts the crowbar through the switch and every gate stage on VDD_PA that its
+       post lists, and adds 4 units switching against 266 held ones, whose bottom-plate lag it
+       prints.
+     - tests/test_drive_skew.py (a known GN-stage overlap must appear, a stage left out, a missing
+       stage current); drive_skew at every corner (row drive_crowbar_pct)
+   * - The LO supply's 1.2 nF of stacked MIM takes 0.30 mm², and a quarter of it fails the path
+       budget.
+     - serious
+     - 40 ohm and 600 pF as a MOS capacitor under stacked MIM. Not built yet.
+     - lo_supply_area in signoff/pending; lo_path at ss_cold; pa_ripple at every corner
+   * - Drivers on VDD_PA would leak in sleep through standard-threshold PMOS devices resting off.
+     - serious
+     - The drivers stay on VDD_D. The rule stands for every stage on VDD_PA that rests low in
+       sleep: the slice's restoring inverter, whose outputs rest low, has a pfet_01v8_hvt pull-up.
+     - pa_sleep at ff_hot (row sleep_ua) and ff_split (row sleep_split_ua)
+   * - A level shifter's input floats in sleep once the header opens.
+     - serious
+     - No shifter is built. GPI is held low in sleep by each driver's clamp, and the slice's input
+       inverter follows it.
+     - pa_sleep with every gate selected at ff_hot and ff_split; pa_wake at every corner
+   * - Folding per cell is not exact once the track ladder is added, by up to 8.7 ps.
+     - moderate
+     - Fold per ladder node. Not built yet: it comes with the folded extraction.
+     - drawn_array in signoff/pending
+   * - One fixed table leaves half of the corner spread, and a bench that stops at 15 units
+       extrapolates the table to 1 unit.
+     - moderate
+     - The line bench runs 236, 92, 30, 15, 4 and 1 units at every corner by make amp-pm, and the
+       table's generator prints the residual at each count and corner. A second code set, kept
+       out of the table's setting, runs at every corner by make function-holdout.
+     - make amp-pm; make function-holdout (results/function_holdout.csv)
+   * - The LO filter node sags about 50 mV as the latches start, which reads as phase drift inside
+       a window.
+     - moderate
+     - Decks start the node at its loaded value and check it inside the window, with the smaller
+       LO filter. Not built yet; the decks start it at 0.99 VDD_D today.
+     - lo_supply_window in signoff/pending
+   * - Strong make edges paid from VDD_D: keeping today's strength behind an interlock adds
+       10.15 mW at tt.
+     - serious
+     - The input inverter in each slice carries GPI's whole load, 1.22 um of gate a unit instead
+       of 4.04 um. VDD_D power at tt fell from 8.16 to 6.48 mW.
+     - pa_full at tt (row vdd_d_power_mw)
+   * - A cross-coupled interlock gives 30 to 117 ps of dead time against 20 ps.
+     - serious
+     - The interlock was dropped. The GN stage has an lvt break device and an hvt make device, the
+       gp buffer standard devices, and the inverters in front of them have split outputs joined by
+       a minimum pass pair, so on every edge each stage's turning-off device moves first.
+     - drive_skew at every corner (rows drive_skew_ps, drive_lead_ps) and at the crossings
+   * - The interlock's feedback devices load both gate nodes and cut drain efficiency at ss_hot
+       from 50 to 44.8 %.
+     - moderate
+     - The interlock fell. The gate interface as built is larger than that budget assumed: strong
+       make devices (4 um) and a 3/1.5 um restoring inverter bring VDD_PA power at ss_hot to
+       30.1 mW and drain efficiency to 36.7 %, under the 45 % budget and above the 30 % row.
+     - pa_full at every corner (row drain_efficiency_pct)
+   * - Which supply each stage sits on was undecided (the GN stage on VDD_PA, the drivers on
+       VDD_D).
+     - moderate
+     - Decided: each cell's tapered driver is the driver and runs on VDD_D, the slice is the
+       switch with its own gate interface on VDD_PA.
+     - pa_full vdd_d_mw at tt; the architecture's Blocks section
+   * - Switch resistance turns every line by the off count, not by a line's own count, so a table
+       from one-line runs alone would turn each line of a full diagonal wrongly.
+     - moderate
+     - The decoder turns both lines by one rotation for a + b. The line bench runs each count alone
+       and beside line 7 with the same count, and separates the two parts.
+     - amp_pm (figures off_deg_per_unit and own_deg_N); pa_function at every corner
