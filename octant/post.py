@@ -33,6 +33,7 @@ LATCHES = (("lo_i", "ph6", "I master"), ("lo_ib", "ph0", "I slave"),
            ("lo_q", "ph7", "Q master"), ("lo_qb", "ph1", "Q slave"))
 # segments of the measured path: LO_I to line 2, line 2 to the multiplexer node, that node to the
 # slices' GPI, and GPI to GN through the slice's gate interface on VDD_PA
+ALIAS_TOLERANCE = 5e-12     # s, the two edges' mean against the rising edges alone
 SEGMENTS = (("latch", "ph2", "I master to line 2"), ("line", "mux", "tap and transmission gate"),
             ("driver", "gpi", "driver"), ("slice", "gn", "slice gate interface"))
 WEIGHTS = (1, 2, 4, 8, 16)
@@ -346,9 +347,9 @@ def lo_path(args):
     def edges(name, edge="both"):
         return measure.crossings(t, wave[name], args.vpa / 2 if name == "gn" else level, edge)
 
-    def caused(name, causes, what):
+    def caused(name, causes, what, limit=LO_PERIOD / 2):
         try:
-            return measure.caused_delays(causes, edges(name), LO_PERIOD / 2)
+            return measure.caused_delays(causes, edges(name), limit)
         except MeasureError as error:
             raise BenchFailure(f"{what}: {error}") from None
 
@@ -370,15 +371,26 @@ def lo_path(args):
         opening = opening[(opening >= args.start) & (opening < stop)]
         worst_latch = max(worst_latch, float(np.max(caused(output, opening, f"latch {latch}"))))
 
-    # path segments, each from the crossing that the previous one caused
+    # Path segments, each from the crossing that the previous one caused. A latch must pass within
+    # half an LO period; past the latch a segment only has to answer before the next edge.
     lo = edges("lo_i", "rise")
     lo = lo[(lo >= args.start) & (lo < stop)]
     segments = {}
     cause = lo
     for name, node, what in SEGMENTS:
-        segments[name] = caused(node, cause, what)
+        segments[name] = caused(node, cause, what, LO_PERIOD / 2 if name == "latch" else LO_PERIOD)
         cause = cause + segments[name]
     path = cause - lo
+
+    # Paired edge by edge, a segment past the latches could alias by an LO period. GN follows the
+    # multiplexer node in sense, and edges of one sense are a carrier period apart, so their delay
+    # shows it.
+    same_sense = np.concatenate([measure.edge_delays(t, wave["mux"], wave["gn"], level, args.vpa / 2, edge,
+                                                     args.start, stop) for edge in ("rise", "fall")])
+    paired = segments["driver"] + segments["slice"]
+    if abs(float(np.mean(same_sense)) - float(np.mean(paired))) > ALIAS_TOLERANCE:
+        raise BenchFailure(f"the multiplexer node to GN reads {1e12 * float(np.mean(paired)):.0f} ps edge by edge "
+                           f"but {1e12 * float(np.mean(same_sense)):.0f} ps from edges of the same sense")
 
     def sensitivity(delays):
         return abs(measure.modulation(lo, 1e12 * delays, FR, args.start, args.ripple_periods)) / (1e3 * abs(ripple))

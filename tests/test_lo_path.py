@@ -46,7 +46,7 @@ def vddlo_ripple(t):
 
 
 def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, slice_slope=0.05, latches=None,
-              ripple=RIPPLE, stopped=None, vpa=VDD):
+              ripple=RIPPLE, stopped=None, vpa=VDD, slice_delay=400e-12):
     """Path delays in ps/mV of their own supply: the latch on VDDLO, the rest on VDD_D."""
     latches = {"I master": 250e-12, "I slave": 240e-12, "Q master": 260e-12, "Q slave": 245e-12, **(latches or {})}
     t = uneven_time(STOP)
@@ -55,7 +55,7 @@ def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, slice_s
     latch = latches["I master"] - 1e-9 * latch_slope * vddlo_ripple(rising)
     line = 110e-12 - 1e-9 * line_slope * vdd_ripple(rising, ripple)
     driver = 220e-12 + 10e-12 * (-1.0) ** np.arange(len(rising)) - 1e-9 * driver_slope * vdd_ripple(rising, ripple)
-    gate = 400e-12 - 1e-9 * slice_slope * vdd_ripple(rising, ripple)
+    gate = slice_delay - 1e-9 * slice_slope * vdd_ripple(rising, ripple)
     line2 = rising + latch
 
     columns = {
@@ -71,7 +71,7 @@ def path_wave(folder, latch_slope=1.0, line_slope=0.2, driver_slope=0.3, slice_s
         "ph7": edges_wave(t, rising + LO_PERIOD / 4 + latches["Q master"], VDD),
         "mux": edges_wave(t, line2 + line, VDD),
         "gpi": edges_wave(t, line2 + line + driver, VDD),
-        "gn": vpa - edges_wave(t, line2 + line + driver + gate, vpa),
+        "gn": edges_wave(t, line2 + line + driver + gate, vpa),
         "vdd": VDD + vdd_ripple(t, ripple),
         "vfilter": VDD - VDDLO_DROP + HEADER_DROP + vddlo_ripple(t),
         "vddlo": VDD - VDDLO_DROP + vddlo_ripple(t),
@@ -227,3 +227,17 @@ def test_modulation_needs_samples():
     times = 1e-9 * np.arange(10)
     with pytest.raises(MeasureError, match="too few"):
         measure.modulation(times, np.ones(10), FR, 0, 2)
+
+
+# Past the latches a segment may take longer than half an LO period, but not a whole one.
+def test_slice_past_half_an_lo_period(tmp_path, run):
+    path_wave(tmp_path, slice_delay=700e-12)
+    code, figures, err = run()
+    assert code == 0, err
+    assert figures["slice_ps"] == pytest.approx(700, abs=0.2)
+    assert figures["lo_path_ps"] == pytest.approx(250 + 110 + 220 + 700, abs=0.2)
+
+
+def test_slice_past_an_lo_period_fails(tmp_path, run):
+    path_wave(tmp_path, slice_delay=1200e-12)
+    assert_fails(run(), "the multiplexer node to GN reads .* edge by edge but .* from edges of the same sense")
