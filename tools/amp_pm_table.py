@@ -32,7 +32,7 @@ FACTOR_ANGLES = 1024          # a quarter turn
 RATIO_FIRST = EIGHTH_TURN - 2 * PHASE_LIMIT
 RATIO_COUNT = 4 * PHASE_LIMIT
 
-FIGURE = re.compile(r"(own|alone|pair)_deg_(\d+)|off_deg_per_unit|raw_deg")
+FIGURE = re.compile(r"(own|alone|pair)_deg_(\d+)|(alone|pair)_level_db_(\d+)|off_deg_per_unit|raw_deg")
 
 
 class RecordError(Exception):
