@@ -7,6 +7,12 @@ CELLS = 23
 LINES = 8
 SCRIPT = "tools/make_cosim.py"
 
+# ngspice 45 keeps every token that it reads from an A-device card in a static table of 512
+# entries without a bound check, and reads each token of the card twice. A longer card writes
+# past the table into the command-completion trees and can crash the transient before its
+# first step.
+MAX_CARD_TOKENS = 250
+
 
 def read_codes(path):
     """(full, amp, phase) tuples of a codes file, one "full amp phase" a line, # comments."""
@@ -29,12 +35,22 @@ def read_codes(path):
     return codes
 
 
+def select_bits(prefix="sel"):
+    return [f"{prefix}{cell}_{line}" for cell in range(CELLS) for line in range(LINES)]
+
+
+def off_bits():
+    return [f"off{cell}" for cell in range(CELLS)]
+
+
 def output_bits():
-    """Output names by dout bit: sel, then sel_n, then off."""
-    sel = [f"sel{cell}_{line}" for cell in range(CELLS) for line in range(LINES)]
-    sel_n = [f"seln{cell}_{line}" for cell in range(CELLS) for line in range(LINES)]
-    off = [f"off{cell}" for cell in range(CELLS)]
-    return sel + sel_n + off
+    """Decoder output names in the order of its ports: sel, then sel_n, then off."""
+    return select_bits() + select_bits("seln") + off_bits()
+
+
+def cosim_bits():
+    """Output names by dout bit of octant_function_cosim: sel, then off."""
+    return select_bits() + off_bits()
 
 
 def header_text(codes, source):
@@ -63,9 +79,17 @@ def wrap(items, indent="+ ", width=100):
     return lines
 
 
+def card_tokens(line):
+    """Tokens of an A-device card as ngspice splits them, brackets included."""
+    return line.replace("[", " [ ").replace("]", " ] ").split()
+
+
 def include_text(vvp):
-    names = output_bits()
-    digital = [f"decoder_{name}" for name in reversed(names)]
+    digital = [f"decoder_{name}" for name in reversed(cosim_bits())]
+    card = f"Adecoder [decoder_rst_n decoder_clk] [{' '.join(digital)}] null decoder_cosim"
+    if len(card_tokens(card)) > MAX_CARD_TOKENS:
+        raise SystemExit(f"the decoder card has {len(card_tokens(card))} tokens, more than {MAX_CARD_TOKENS}")
+
     digital[0] = "[" + digital[0]
     digital[-1] += "]"
     lines = [
@@ -75,6 +99,8 @@ def include_text(vvp):
         f'.model decoder_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         ".model decoder_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
         ".model decoder_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}",
+        "+ t_rise=50p t_fall=50p",
+        ".model decoder_dac_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2}",
         "+ t_rise=50p t_fall=50p",
         "",
         "* INPUT BRIDGE",
@@ -89,10 +115,15 @@ def include_text(vvp):
         "+ null decoder_cosim",
         "",
         "* OUTPUT DRIVERS",
-        "* 2 kohm is the output resistance of a kit flip-flop.",
+        "* 2 kohm is the output resistance of a kit flip-flop. Each sel_n is made from its sel bit",
+        "* by an inverting bridge with the same edges, as the decoder registers it from ~sel_next.",
     ]
-    for name in names:
-        lines.append(f"Adecoder_{name} [decoder_{name}] [decoder_{name}_out] decoder_dac")
+    for name in output_bits():
+        if name.startswith("seln"):
+            source, model = "sel" + name[len("seln"):], "decoder_dac_inverted"
+        else:
+            source, model = name, "decoder_dac"
+        lines.append(f"Adecoder_{name} [decoder_{source}] [decoder_{name}_out] {model}")
         lines.append(f"Rdecoder_{name} decoder_{name}_out {name} 2k")
     lines.append("")
     return "\n".join(lines)

@@ -75,3 +75,11 @@ def test_cosim_nodes_follow_model(tmp_path):
         row = np.searchsorted(time_ns, when)
         wrong = [names[bit] for bit in np.flatnonzero(levels[row] != expected.astype(bool))]
         assert not wrong, f"at {when:.1f} ns: {wrong[:8]}"
+
+
+def test_decoder_card_fits_token_table(tmp_path):
+    include = make_cosim.include_text("./cosim.vvp")
+    card = include[include.index("Adecoder ["):include.index("decoder_cosim\n", include.index("Adecoder ["))]
+    tokens = make_cosim.card_tokens(" ".join(line.lstrip("+ ") for line in card.splitlines()))
+    assert len(tokens) + 1 <= make_cosim.MAX_CARD_TOKENS
+    assert 2 * make_cosim.MAX_CARD_TOKENS + 3 < 512
