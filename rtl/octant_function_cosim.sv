@@ -46,7 +46,7 @@ module octant_function_cosim (
 
   // SEL_N CHECK
   always @(negedge clk)
-    if (sel_n !== ~dout[183:0])
+    if (rst_n && sel_n !== ~dout[183:0])
       $fatal(1, "octant_function_cosim: sel_n is not the complement of sel at %t", $time);
 
 endmodule

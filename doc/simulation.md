@@ -43,6 +43,64 @@ supply's capacitor at 0.99 VDD_D by `.ic`, the level that the latches' current h
 transmit (about 18 mV under VDD_D at tt), as after a long transmission. pa_wake, pa_sleep and
 divider_start start it from sleep, as on silicon.
 
+## Decoder cosimulation
+
+pa_function runs the decoder RTL in Icarus through d_cosim (ivlng), and Icarus's vvp runs on a
+thread of its own inside ngspice. A whole `signoff run` of the landed tree lost the function_tt row
+once in 17 starts of the deck: ngspice died with signal 11 and its log ended after "Using SPARSE
+1.3 as Direct Linear Solver". The crash of the same bench at ff_split with KLU (Tool notes for
+echelon-octant, "Simulation speed") also came before the first step.
+
+The cause is in ngspice's parser of A-device cards, not in ivlng. ngspice 45 keeps every token
+that it reads from a card in a static table of 512 entries with no bound check, and it reads each
+token of a card twice. The decoder card with all 391 outputs took the count to 803 or more, so
+about 290 token pointers were written past the table, over the roots of ngspice's command-completion
+trees among other static data. The count depends only on the card. Whether an overwritten value
+is used before the first step depends on the rest of the run, and one that is used ends it. We saw
+this under gdb:
+
+- In the landed deck, and in a small deck with only the decoder card, the counter passed 512, and
+  the root of the tree that takes plot names held a pointer to the string "decoder_sel1_6".
+- A deck whose d_cosim model named a Verilator model built by vlnggen, with no sim_args, crashed
+  on every one of more than ten starts with the same log ending, before it loaded the model. The
+  backtrace ends in the completion-tree lookup for the plot name "tran1", called from the output
+  setup of the transient, with the first eight bytes of the node name ("decoder_") read as a
+  pointer. Moving the decoder to Verilator would not have removed the fault. In the landed deck
+  that lookup did not reach the overwritten root on the starts we traced.
+- valgrind's memcheck found no invalid access in the landed deck, because the overrun stays inside
+  ngspice's own static data. helgrind found no data race between ngspice and the vvp thread in the
+  small deck.
+
+We did not find what decides whether the landed deck crashes on a given start. Its copies cut to
+3 ns ran 72 times with no crash (52 one or two at a time beside a whole run, and 20 with both of
+ngspice's threads held on one core), and the small deck ran 1,756 times.
+
+The card now carries sel and off only (207 outputs, 216 tokens, at most 435 table entries). Each
+sel_n comes from its sel bit through an inverting bridge with the same 50 ps edges and the same
+2 kohm, as the decoder registers sel_n from ~sel_next on the same clock edge. The cosimulation
+wrapper stops the simulation with $fatal if the decoder's sel_n is not ~sel at a falling clock
+edge out of reset, and tools/make_cosim.py refuses a decoder card of more than 250 tokens. The decoder's own
+bench still checks sel_n against the mapping for every code.
+
+Starts after the change, each a copy of the run.sp that `signoff sim` wrote for pa_function at tt
+on commit c991af1, with the transient cut to 10.5 ns and run as `stdbuf -oL ngspice -b run.sp`:
+
+| Deck | Starts | At once | Crashes | Runs that reached 10.5 ns |
+|---|---|---|---|---|
+| pa_function at tt, 207-output card | 43 | 2, beside the whole run below and other work (load 3 to 11 on 8 cores) | 0 | 43, 73 to 116 s a start |
+
+The small deck with the 207-output card and a Verilator model with no sim_args, the pairing that
+crashed on every start with 391 outputs, ran to its end on 5 starts of 5.
+
+A whole run gives the vector errors of the landed deck within 0.02 point of each symbol. Both are
+`signoff sim signoff/echelon_octant.toml pa_function --corner tt --samples 0`, before on an
+unmodified copy of commit 78f13e8 and after on commit c991af1:
+
+| Symbol | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Worst |
+|---|---|---|---|---|---|---|---|---|---|
+| 391-output card, % | 2.4075 | 1.4375 | 1.0714 | 2.0928 | 2.5987 | 1.9114 | 1.4919 | 1.7438 | 2.5987 |
+| 207-output card, % | 2.3912 | 1.4353 | 1.0703 | 2.0957 | 2.5948 | 1.9090 | 1.4908 | 1.7410 | 2.5948 |
+
 ## Crossed corners
 
 Each block's shortest bench, and pa_full for the whole amplifier, was run once outside CI at the
