@@ -87,7 +87,7 @@ on commit c991af1, with the transient cut to 10.5 ns and run as `stdbuf -oL ngsp
 
 | Deck | Starts | At once | Crashes | Runs that reached 10.5 ns |
 |---|---|---|---|---|
-| pa_function at tt, 207-output card | 43 | 2, beside the whole run below and other work (load 3 to 11 on 8 cores) | 0 | 43, 73 to 116 s a start |
+| pa_function at tt, 207-output card | 43 | 2, beside the whole run below and other work (load 3 to 11 on 8 cores) | 0 | 43 (41 timed at 73 to 116 s a start) |
 
 The small deck with the 207-output card and a Verilator model with no sim_args, the pairing that
 crashed on every start with 391 outputs, ran to its end on 5 starts of 5.
