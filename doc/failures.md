@@ -410,3 +410,37 @@ of amp_pm at each corner on commit 4d4fbe4 (schematic), degrees:
 The row misses at tt, ss_cold and ss_hot, and the raw curve's spread from ss_cold to ff_hot is
 7.9 degrees at 15 units against its 5-degree budget. The part that follows the units left off is
 larger than planned: 4.0 degrees from 15 to 236 units at ss_hot against about 1.4.
+
+With the slice behind the input inverter and the restoring inverter ("Slice gate interface behind
+an input inverter"), `make amp-pm` on commit 17825d5 (results/amp_pm.csv, schematic), degrees:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_split |
+|---|---|---|---|---|---|
+| 92 units alone | -3.27 | -6.82 | -5.44 | -3.11 | -3.11 |
+| 30 units alone | -4.82 | -10.04 | -8.21 | -4.57 | -4.49 |
+| 15 units alone | -5.27 | -11.03 | -9.13 | -4.97 | -4.81 |
+| 4 units alone | -5.36 | -11.65 | -9.47 | -4.92 | -4.89 |
+| 1 unit alone | -5.67 | -11.20 | -9.59 | -5.49 | -4.99 |
+| turn per unit left off | -0.0072 | -0.0185 | -0.0118 | -0.0093 | -0.0096 |
+| own part at 15 units | -3.68 | -6.96 | -6.53 | -2.92 | -2.69 |
+
+Attempts at the raw curve's budget (6 degrees from 15 to 236 units at ss_hot):
+
+| Attempt | Change | ss_hot, deg | Run |
+|---|---|---|---|
+| 1 | slice with weak make edges (GN pull-up 0.8 um hvt, gp pull-down 0.42 um) | 11.78 | amp_pm, commit 4d4fbe4 |
+| 2 | gate stages behind two inverters, make devices 3 and 2 um | 6.06 at 92 units, 15 units not run | scratch copy of pa_full, slice attempt 6 above |
+| 3 | make devices 4 and 3 um (the slice now) | 9.13 | amp_pm, commit 17825d5 |
+
+The budget stays missed, and so does the spread from ss_cold to ff_hot (6.1 degrees at 15 units
+against 5). What is left is set by the switch itself. At ss_hot the hvt PMOS switch is about
+1.0 kohm and the NMOS 0.46 kohm into a 40 fF unit, and a unit sees the share 1 - n/270 of that time
+constant, so from 15 to 236 units the rising edge gains 33 ps and the falling edge 15 ps, 3.7
+degrees of the 6.5-degree own part. The other 2.6 degrees at 15 units follow the units left off, a
+compensated divider whose NMOS and PMOS time constants differ by about 22 ps. Halving the switch's
+resistance would double its gate load, which already dominates VDD_PA power (drain efficiency 36.7 %
+at ss_hot), so the remaining AM-PM is left to the decoder's table.
+
+The table (tools/amp_pm_table.py on that record) takes the midpoint of the corners at each count.
+It leaves at most 2.4 degrees of a line's own part and 1.25 degrees of the turn per unit left off,
+from 15 to 236 units, at ss_cold.
