@@ -107,6 +107,7 @@ schematic.
 | 2 | LO supply for the latches: 20 ohm, 1.2 nF ahead of a 2000 um hvt header | 0.777 (0.091, 0.199, 0.584) | commit 494dac6 |
 | 3 | attempt 2 with the driver's NAND2 as an inverter of the same size, a scratch deck | 0.719 (driver 0.524) | not committed |
 | 4 | the slice's GN stage on VDD_PA, so the driver segment ends in a stage off VDD_D | 0.648 (0.111, 0.181, 0.455) | commit 74dbb09 |
+| 5 | the slice behind its own input inverter on VDD_PA, the drivers resized for the lighter GPI load; the last segment split at GPI | 0.706 (0.111, 0.217, driver 0.259, slice 0.219) | commit 82ad860 |
 
 The filter took the latch segment from 0.35 to 0.09 ps/mV, and the tap and transmission gate
 halved once the line swing stopped following VDD_D. The driver (404 ps at ss_cold) now carries
@@ -119,6 +120,13 @@ supply, and gave -34.87 dBc at ss_cold in pa_ripple (commit 74dbb09); the budget
 too at ss, -40 C with res and cap low (0.851 ps/mV, where the filter gives only 8 dB) and at sf,
 -40 C (0.641 ps/mV). The next steps are the taps on the filtered node, with the AM-PM measured,
 and then a supply-compensated stage, which needs a design review first.
+
+Attempt 5 came with the slice's new gate interface. The driver, which now drives only the input
+inverters, fell from 0.455 to 0.259 ps/mV, but the slice's input inverter sits on VDD_PA and
+switches where GPI, which swings to VDD_D, crosses its own threshold, so the gate interface moves
+0.219 ps/mV with VDD_D although none of it runs from VDD_D. lo_path now splits the last segment at
+GPI, and lets a segment past the latches take up to an LO period (the slice takes 564 ps at
+ss_cold), with a check that the segments have not slipped by an edge.
 
 ## Driver weights and switch gates
 The first cut's binary groups lagged the unary cells by 68 ps at ss_hot, and the switch gates
