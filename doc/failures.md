@@ -373,16 +373,21 @@ stage, computed from the same waves as the post now does.
 The drivers lost most of their load, so each weight was resized in whole units of 2.4/1.5 um (1, 1,
 1, 2 and 3 units for 1 to 16 units), with dummy units that load the multiplexer node like 3 units and
 GPI pads in the input inverter's flavours. drive_skew on the schematic with the crowbar counted
-through every stage (commit 88f5275 at tt and ff_split, ef50b08 elsewhere with the switch and gp
-buffer only):
+through every stage on VDD_PA (`signoff sim` of drive_skew at each corner on commit 17825d5):
 
-| Corner | spread, ps | gap, ps | lead, ps | crowbar, % |
-|---|---|---|---|---|
-| tt | 3.55 | 9.27 | 2.68 | 0.33 |
-| ss_cold | 4.39 | 13.71 | 9.08 | 0.003 |
-| ss_hot | 4.45 | 10.51 | 1.81 | 0.13 |
-| ff_hot | 4.41 | 14.54 | 10.03 | 0.66 |
-| ff_split | 2.80 | 14.58 | 10.21 | 1.69 |
+| Corner | spread, ps | gap, ps | lead, ps | crowbar, % | held lag, ps |
+|---|---|---|---|---|---|
+| tt | 3.55 | 9.27 | 2.68 | 0.33 | 55.7 |
+| ss_cold | 4.39 | 13.71 | 8.48 | 0.004 | 107.8 |
+| ss_hot | 4.46 | 10.50 | 1.59 | 0.17 | 85.3 |
+| ff_hot | 4.41 | 14.55 | 9.92 | 1.40 | 60.4 |
+| ff_split | 2.80 | 14.58 | 10.21 | 1.69 | 60.0 |
+
+Every drive row is met at every corner, against 2.56 % (ff_hot) and 5.48 % (ff_split) of crowbar
+with the slice of attempt 10 ("Crowbar figure left out the GN stage"). The least lead, 1.59 ps at
+ss_hot, belongs to the falling edge, where the gp buffer's standard pull-up must beat the GN stage's
+hvt pull-up. The multiplexer node to GN now takes 450 ps at tt and 777 ps at ss_cold, against 183
+and 372 ps, because the gate interface adds three stages on VDD_PA.
 
 The AM-PM did not fall far enough. On a scratch copy of pa_full at ss_hot with 236, 92, 30 and 15
 units on line 0 alone, the phase moved by -5.44, -8.21 and -9.14 degrees from the 236-unit phase
