@@ -385,8 +385,8 @@ through every stage on VDD_PA (`signoff sim` of drive_skew at each corner on com
 
 Every drive row is met at every corner, against 2.56 % (ff_hot) and 5.48 % (ff_split) of crowbar
 with the slice of attempt 10 ("Crowbar figure left out the GN stage"). The least lead, 1.59 ps at
-ss_hot, belongs to the falling edge, where the gp buffer's standard pull-up must beat the GN stage's
-hvt pull-up. The multiplexer node to GN now takes 450 ps at tt and 777 ps at ss_cold, against 183
+ss_hot, belongs to the multiplexer node's falling edge, where the GN stage's lvt pull-down must beat
+the gp buffer's standard pull-down, and to the held case. The multiplexer node to GN now takes 450 ps at tt and 777 ps at ss_cold, against 183
 and 372 ps, because the gate interface adds three stages on VDD_PA.
 
 The AM-PM did not fall far enough. On a scratch copy of pa_full at ss_hot with 236, 92, 30 and 15
