@@ -134,5 +134,24 @@ stage on VDD_D, sf, -40 C also missed the LO path budget (0.623 ps/mV) and the g
 figures as a1b24ec except for the starts from sleep, which took 5.00 to 7.46 ns from the release
 before the Q release was shortened.
 
+The slice then took its own input inverter and restoring inverter on VDD_PA, and drive_skew was run
+again at every crossing (`signoff sim` of drive_skew on crossings/echelon_octant_crossings.toml,
+commit 82ad860, crowbar counted through every stage on VDD_PA):
+
+| Crossing | spread, ps | gap, ps | lead, ps | crowbar, % |
+|---|---|---|---|---|
+| ss, -40 C, 1.62 V both, res and cap low | 4.39 | 13.8 | 8.5 | 0.006 |
+| ff, 85 C, 1.62 V both, res and cap high | 3.70 | 28.6 (misses 20) | 22.6 | 0.44 |
+| sf, -40 C, 1.62 V both, res and cap high | 14.43 (misses 5) | 47.5 (misses 20) | 7.2 | 0.023 |
+| fs, -40 C, 1.62 V both, res and cap high | 2.48 | 10.7 | 1.7 | 0.035 |
+| sf, 85 C, 1.98 V both, res and cap low | 4.15 | 3.8 | 2.5 | 1.14 |
+| fs, 85 C, 1.98 V both, res and cap low | 4.60 | 0.9 | 0.7 | 1.06 |
+| tt, 27 C, VDD_D 1.98 V, VDD_PA 1.62 V | 5.94 (misses 5) | 19.5 | 6.5 | 0.10 |
+
+The gates never overlap and the crowbar stays under 2 % at every crossing. The gate stages'
+thresholds are set by device flavour, so the skewed process corners pull them apart (sf) or
+together (fs): the make-side gap reaches 47.5 ps at sf, -40 C, and the lead falls to 0.7 ps at fs,
+85 C. The spread misses at sf, -40 C and with VDD_D above VDD_PA. These stand in signoff/pending.
+
 Before the merge each block was run alone on its own branch at the same crossings. Those runs gave
 the same misses, except that the driver spread at sf, -40 C was not run there.
