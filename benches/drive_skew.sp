@@ -78,10 +78,8 @@ save vdd_core vpa_core xw16.xslice.bot xwheld.xslice.bot
 foreach case 1 2 4 8 16 held
   save xw{$case}.mux xw{$case}.xslice.gn xw{$case}.xslice.gp i(vpa$case)
   save @m.xw{$case}.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw{$case}.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
-  save @m.xw{$case}.xslice.xmpn.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw{$case}.xslice.xmnn.msky130_fd_pr__nfet_01v8_lvt[id]
-  save @m.xw{$case}.xslice.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xw{$case}.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-  save @m.xw{$case}.xslice.xmpi.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw{$case}.xslice.xmni.msky130_fd_pr__nfet_01v8[id]
-  save @m.xw{$case}.xslice.xmpr.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw{$case}.xslice.xmnr.msky130_fd_pr__nfet_01v8[id]
+  save @m.xw{$case}.xslice.xmpn.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw{$case}.xslice.xmnn.msky130_fd_pr__nfet_01v8[id]
+  save @m.xw{$case}.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id] @m.xw{$case}.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
 end
 tran 5p 17.4n
 let vdd = v(vdd_core)
@@ -96,20 +94,16 @@ foreach case 1 2 4 8 16 held
   let ips$case = @m.xw{$case}.xslice.xmps.msky130_fd_pr__pfet_01v8_hvt[id]
   let ins$case = @m.xw{$case}.xslice.xmns.msky130_fd_pr__nfet_01v8[id]
   let ipn$case = @m.xw{$case}.xslice.xmpn.msky130_fd_pr__pfet_01v8_hvt[id]
-  let inn$case = @m.xw{$case}.xslice.xmnn.msky130_fd_pr__nfet_01v8_lvt[id]
-  let ipb$case = @m.xw{$case}.xslice.xmpb.msky130_fd_pr__pfet_01v8[id]
+  let inn$case = @m.xw{$case}.xslice.xmnn.msky130_fd_pr__nfet_01v8[id]
+  let ipb$case = @m.xw{$case}.xslice.xmpb.msky130_fd_pr__pfet_01v8_hvt[id]
   let inb$case = @m.xw{$case}.xslice.xmnb.msky130_fd_pr__nfet_01v8[id]
-  let ipi$case = @m.xw{$case}.xslice.xmpi.msky130_fd_pr__pfet_01v8_hvt[id]
-  let ini$case = @m.xw{$case}.xslice.xmni.msky130_fd_pr__nfet_01v8[id]
-  let ipr$case = @m.xw{$case}.xslice.xmpr.msky130_fd_pr__pfet_01v8_hvt[id]
-  let inr$case = @m.xw{$case}.xslice.xmnr.msky130_fd_pr__nfet_01v8[id]
 end
 wrdata wave.txt vdd vpa bot16 botheld
-+ mux1 gn1 gp1 ipa1 ips1 ins1 ipn1 inn1 ipb1 inb1 ipi1 ini1 ipr1 inr1
-+ mux2 gn2 gp2 ipa2 ips2 ins2 ipn2 inn2 ipb2 inb2 ipi2 ini2 ipr2 inr2
-+ mux4 gn4 gp4 ipa4 ips4 ins4 ipn4 inn4 ipb4 inb4 ipi4 ini4 ipr4 inr4
-+ mux8 gn8 gp8 ipa8 ips8 ins8 ipn8 inn8 ipb8 inb8 ipi8 ini8 ipr8 inr8
-+ mux16 gn16 gp16 ipa16 ips16 ins16 ipn16 inn16 ipb16 inb16 ipi16 ini16 ipr16 inr16
-+ muxheld gnheld gpheld ipaheld ipsheld insheld ipnheld innheld ipbheld inbheld ipiheld iniheld iprheld inrheld
++ mux1 gn1 gp1 ipa1 ips1 ins1 ipn1 inn1 ipb1 inb1
++ mux2 gn2 gp2 ipa2 ips2 ins2 ipn2 inn2 ipb2 inb2
++ mux4 gn4 gp4 ipa4 ips4 ins4 ipn4 inn4 ipb4 inb4
++ mux8 gn8 gp8 ipa8 ips8 ins8 ipn8 inn8 ipb8 inb8
++ mux16 gn16 gp16 ipa16 ips16 ins16 ipn16 inn16 ipb16 inb16
++ muxheld gnheld gpheld ipaheld ipsheld insheld ipnheld innheld ipbheld inbheld
 .endc
 .end

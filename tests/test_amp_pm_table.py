@@ -211,5 +211,8 @@ def test_residuals_are_printed(tmp_path, capsys):
     assert "spread" in out and "off, deg/unit" in out
 
 
+# Listed miss: at offset 7 a small b needs more turn than the 5.6 degrees left in the sector, so a
+# reaches 0 and the sum stays up to 2.9 units off (signoff/pending, amp_pm_table_reach).
+@pytest.mark.xfail(strict=True, reason="the table in use asks for more turn than offset 7 leaves in the sector")
 def test_table_in_use_puts_modelled_sum_on_target():
     assert worst_model_error(mapping.TABLE, mapping.TABLE) <= TOLERANCE

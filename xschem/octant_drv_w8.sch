@@ -5,52 +5,60 @@ V {}
 S {}
 E {}
 T {first inverter on the multiplexer node} 500 -80 0 0 0.4 0.4 {}
-T {2 x 2.4/1.5 um, one unit for each share of the GPI load} 500 -50 0 0 0.3 0.3 {}
-T {dummy input load} 900 -80 0 0 0.4 0.4 {}
-T {1 more unit(s) so that every weight loads the multiplexer node like 3 units} 900 -50 0 0 0.3 0.3 {}
-T {sleep clamp} 1300 -80 0 0 0.4 0.4 {}
-T {holds GPI low in sleep, so every GN is high and every PMOS gate at VPA} 1300 -50 0 0 0.3 0.3 {}
-T {dummy gate load} 1700 -80 0 0 0.4 0.4 {}
-T {pads GPI to the delay of the other weights,} 1700 -50 0 0 0.3 0.3 {}
-T {in the input inverter's device flavours} 1700 -26 0 0 0.3 0.3 {}
-N 600 120 580 120 {lab=MUX}
-N 640 90 640 60 {lab=VDDV}
-N 640 150 640 180 {lab=GPI}
-N 640 120 690 120 {lab=VDDV}
-N 600 300 580 300 {lab=MUX}
-N 640 270 640 240 {lab=GPI}
-N 640 330 640 360 {lab=VSS}
-N 640 300 690 300 {lab=VSS}
-N 1000 120 980 120 {lab=MUX}
-N 1040 90 1040 60 {lab=VDDV}
-N 1040 150 1040 180 {lab=dummy}
-N 1040 120 1090 120 {lab=VDDV}
-N 1000 300 980 300 {lab=MUX}
-N 1040 270 1040 240 {lab=dummy}
-N 1040 330 1040 360 {lab=VSS}
-N 1040 300 1090 300 {lab=VSS}
-N 1400 120 1380 120 {lab=SLEEP}
-N 1440 90 1440 60 {lab=GPI}
-N 1440 150 1440 180 {lab=VSS}
-N 1440 120 1490 120 {lab=VSS}
-N 1800 120 1780 120 {lab=GPI}
-N 1840 90 1840 60 {lab=VDDV}
-N 1840 150 1840 180 {lab=VDDV}
-N 1840 120 1890 120 {lab=VDDV}
-N 1800 300 1780 300 {lab=GPI}
-N 1840 270 1840 240 {lab=VSS}
-N 1840 330 1840 360 {lab=VSS}
-N 1840 300 1890 300 {lab=VSS}
+T {3 x 2.4/1.5 um, one unit for each share of the GPI load} 500 -50 0 0 0.3 0.3 {}
+T {dummy input load} 860 -80 0 0 0.4 0.4 {}
+T {2 more units, half driving a dummy node and half bare gates, so every weight loads} 860 -50 0 0 0.3 0.3 {}
+T {the multiplexer node like 5 units; the Miller charge of a real unit lies between the two} 860 -26 0 0 0.3 0.3 {}
+T {sleep clamp} 1580 -80 0 0 0.4 0.4 {}
+T {holds GPI low in sleep, so every GN is high and every PMOS gate at VPA} 1580 -50 0 0 0.3 0.3 {}
+T {dummy gate load} 1940 -80 0 0 0.4 0.4 {}
+T {pads GPI to a whole number of driver units, in the gate devices of a slice} 1940 -50 0 0 0.3 0.3 {}
+N 620 120 600 120 {lab=MUX}
+N 660 90 660 60 {lab=VDDV}
+N 660 150 660 180 {lab=GPI}
+N 660 120 710 120 {lab=VDDV}
+N 620 300 600 300 {lab=MUX}
+N 660 270 660 240 {lab=GPI}
+N 660 330 660 360 {lab=VSS}
+N 660 300 710 300 {lab=VSS}
+N 980 120 960 120 {lab=MUX}
+N 1020 90 1020 60 {lab=VDDV}
+N 1020 150 1020 180 {lab=dummy}
+N 1020 120 1070 120 {lab=VDDV}
+N 980 300 960 300 {lab=MUX}
+N 1020 270 1020 240 {lab=dummy}
+N 1020 330 1020 360 {lab=VSS}
+N 1020 300 1070 300 {lab=VSS}
+N 1340 120 1320 120 {lab=MUX}
+N 1380 90 1380 60 {lab=VDDV}
+N 1380 150 1380 180 {lab=VDDV}
+N 1380 120 1430 120 {lab=VDDV}
+N 1340 300 1320 300 {lab=MUX}
+N 1380 270 1380 240 {lab=VSS}
+N 1380 330 1380 360 {lab=VSS}
+N 1380 300 1430 300 {lab=VSS}
+N 1700 300 1680 300 {lab=SLEEP}
+N 1740 270 1740 240 {lab=GPI}
+N 1740 330 1740 360 {lab=VSS}
+N 1740 300 1790 300 {lab=VSS}
+N 2060 120 2040 120 {lab=GPI}
+N 2100 90 2100 60 {lab=VDDV}
+N 2100 150 2100 180 {lab=VDDV}
+N 2100 120 2150 120 {lab=VDDV}
+N 2060 300 2040 300 {lab=GPI}
+N 2100 270 2100 240 {lab=VSS}
+N 2100 330 2100 360 {lab=VSS}
+N 2100 300 2150 300 {lab=VSS}
 C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=MUX}
 C {devices/ipin.sym} 0 30 0 0 {name=p2 lab=SLEEP}
 C {devices/opin.sym} 200 0 0 0 {name=p3 lab=GPI}
 C {devices/iopin.sym} 200 30 0 0 {name=p4 lab=VDDV}
 C {devices/iopin.sym} 200 60 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 120 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8.sym} 640 120 0 0 {name=MP1
 L=0.15
 W=2.4
 nf=1
-mult=2
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -60,15 +68,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 120 0 0 {name=l1 lab=MUX}
-C {devices/lab_pin.sym} 640 60 0 1 {name=l2 lab=VDDV}
-C {devices/lab_pin.sym} 640 180 0 1 {name=l3 lab=GPI}
-C {devices/lab_pin.sym} 690 120 0 1 {name=l4 lab=VDDV}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 300 0 0 {name=MN1
+C {devices/lab_pin.sym} 600 120 0 0 {name=l1 lab=MUX}
+C {devices/lab_pin.sym} 660 60 0 1 {name=l2 lab=VDDV}
+C {devices/lab_pin.sym} 660 180 0 1 {name=l3 lab=GPI}
+C {devices/lab_pin.sym} 710 120 0 1 {name=l4 lab=VDDV}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 300 0 0 {name=MN1
 L=0.15
 W=1.5
 nf=1
-mult=2
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -78,11 +86,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 300 0 0 {name=l5 lab=MUX}
-C {devices/lab_pin.sym} 640 240 0 1 {name=l6 lab=GPI}
-C {devices/lab_pin.sym} 640 360 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 690 300 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 120 0 0 {name=MPI
+C {devices/lab_pin.sym} 600 300 0 0 {name=l5 lab=MUX}
+C {devices/lab_pin.sym} 660 240 0 1 {name=l6 lab=GPI}
+C {devices/lab_pin.sym} 660 360 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 710 300 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=MPI
 L=0.15
 W=2.4
 nf=1
@@ -96,11 +104,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 120 0 0 {name=l9 lab=MUX}
-C {devices/lab_pin.sym} 1040 60 0 1 {name=l10 lab=VDDV}
-C {devices/lab_pin.sym} 1040 180 0 1 {name=l11 lab=dummy}
-C {devices/lab_pin.sym} 1090 120 0 1 {name=l12 lab=VDDV}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 300 0 0 {name=MNI
+C {devices/lab_pin.sym} 960 120 0 0 {name=l9 lab=MUX}
+C {devices/lab_pin.sym} 1020 60 0 1 {name=l10 lab=VDDV}
+C {devices/lab_pin.sym} 1020 180 0 1 {name=l11 lab=dummy}
+C {devices/lab_pin.sym} 1070 120 0 1 {name=l12 lab=VDDV}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MNI
 L=0.15
 W=1.5
 nf=1
@@ -114,11 +122,47 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 300 0 0 {name=l13 lab=MUX}
-C {devices/lab_pin.sym} 1040 240 0 1 {name=l14 lab=dummy}
-C {devices/lab_pin.sym} 1040 360 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 1090 300 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 120 0 0 {name=MNC
+C {devices/lab_pin.sym} 960 300 0 0 {name=l13 lab=MUX}
+C {devices/lab_pin.sym} 1020 240 0 1 {name=l14 lab=dummy}
+C {devices/lab_pin.sym} 1020 360 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 1070 300 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 120 0 0 {name=MPD
+L=0.15
+W=2.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 120 0 0 {name=l17 lab=MUX}
+C {devices/lab_pin.sym} 1380 60 0 1 {name=l18 lab=VDDV}
+C {devices/lab_pin.sym} 1380 180 0 1 {name=l19 lab=VDDV}
+C {devices/lab_pin.sym} 1430 120 0 1 {name=l20 lab=VDDV}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 300 0 0 {name=MND
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 300 0 0 {name=l21 lab=MUX}
+C {devices/lab_pin.sym} 1380 240 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 1380 360 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1430 300 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 300 0 0 {name=MNC
 L=0.15
 W=0.42
 nf=1
@@ -132,13 +176,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 120 0 0 {name=l17 lab=SLEEP}
-C {devices/lab_pin.sym} 1440 60 0 1 {name=l18 lab=GPI}
-C {devices/lab_pin.sym} 1440 180 0 1 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 1490 120 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1820 120 0 0 {name=MPM
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l25 lab=SLEEP}
+C {devices/lab_pin.sym} 1740 240 0 1 {name=l26 lab=GPI}
+C {devices/lab_pin.sym} 1740 360 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1790 300 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 120 0 0 {name=MPM
 L=0.15
-W=9.2
+W=7.22
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -150,13 +194,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 120 0 0 {name=l21 lab=GPI}
-C {devices/lab_pin.sym} 1840 60 0 1 {name=l22 lab=VDDV}
-C {devices/lab_pin.sym} 1840 180 0 1 {name=l23 lab=VDDV}
-C {devices/lab_pin.sym} 1890 120 0 1 {name=l24 lab=VDDV}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 300 0 0 {name=MNM
+C {devices/lab_pin.sym} 2040 120 0 0 {name=l29 lab=GPI}
+C {devices/lab_pin.sym} 2100 60 0 1 {name=l30 lab=VDDV}
+C {devices/lab_pin.sym} 2100 180 0 1 {name=l31 lab=VDDV}
+C {devices/lab_pin.sym} 2150 120 0 1 {name=l32 lab=VDDV}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 300 0 0 {name=MNM
 L=0.15
-W=4.83
+W=3.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -168,7 +212,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l25 lab=GPI}
-C {devices/lab_pin.sym} 1840 240 0 1 {name=l26 lab=VSS}
-C {devices/lab_pin.sym} 1840 360 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 1890 300 0 1 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 2040 300 0 0 {name=l33 lab=GPI}
+C {devices/lab_pin.sym} 2100 240 0 1 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 2100 360 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 2150 300 0 1 {name=l36 lab=VSS}
