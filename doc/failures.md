@@ -107,7 +107,7 @@ schematic.
 | 2 | LO supply for the latches: 20 ohm, 1.2 nF ahead of a 2000 um hvt header | 0.777 (0.091, 0.199, 0.584) | commit 494dac6 |
 | 3 | attempt 2 with the driver's NAND2 as an inverter of the same size, a scratch deck | 0.719 (driver 0.524) | not committed |
 | 4 | the slice's GN stage on VDD_PA, so the driver segment ends in a stage off VDD_D | 0.648 (0.111, 0.181, 0.455) | commit 74dbb09 |
-| 5 | the slice behind its own input inverter on VDD_PA, the drivers resized for the lighter GPI load; the last segment split at GPI | 0.706 (0.111, 0.217, driver 0.259, slice 0.219) | commit 82ad860 |
+| 5 | the slice behind its own input inverter on VDD_PA, the drivers resized for the lighter GPI load; the last segment split at GPI (not kept, see "Slice gate interface behind an input inverter") | 0.706 (0.111, 0.217, driver 0.259, slice 0.219) | commit 82ad860 |
 
 The filter took the latch segment from 0.35 to 0.09 ps/mV, and the tap and transmission gate
 halved once the line swing stopped following VDD_D. The driver (404 ps at ss_cold) now carries
@@ -121,7 +121,7 @@ too at ss, -40 C with res and cap low (0.851 ps/mV, where the filter gives only 
 -40 C (0.641 ps/mV). The next steps are the taps on the filtered node, with the AM-PM measured,
 and then a supply-compensated stage, which needs a design review first.
 
-Attempt 5 came with the slice's new gate interface. The driver, which now drives only the input
+Attempt 5 came with a slice that had its own gate interface, which was not kept. The driver, which now drives only the input
 inverters, fell from 0.455 to 0.259 ps/mV, but the slice's input inverter sits on VDD_PA and
 switches where GPI, which swings to VDD_D, crosses its own threshold, so the gate interface moves
 0.219 ps/mV with VDD_D although none of it runs from VDD_D. lo_path now splits the last segment at
@@ -403,6 +403,21 @@ VDD_D (commit 88f5275), against 58.96 % and 8.16 mW before. At ff_split the inpu
 pull-up conducts 0.104 uA a unit while GPI is high (VDD_D 1.62 V, VDD_PA 1.98 V), 28 uA over 270
 units (drive_skew at ff_split, commit 88f5275).
 
+This slice was not kept. Its drawn form (10 x 11 um, 14 transistors and the MIM unit a slice,
+dummies with only the switch and the MIM unit) passed DRC on both decks, LVS and the layout fault,
+but the gate interface's own wiring adds 1.9 to 3.5 fF to each of its six gate nets and 6.2 fF to
+the bottom plate, all charged from VDD_PA. core_full on that extraction gave 10.06 dBm and 28.35 %
+drain efficiency at ss_hot and 11.44 dBm and 29.97 % at tt, under the specification's 30 % on
+extracted transistors, and each run took about 30 minutes, twice the time of the core with the
+weak-edge slice, so four corners hit core_full's time-out (`signoff run` of the octant_core
+configuration on that branch, with the machine loaded by other runs). pa_function on the schematic
+also used 1.7 times the processor time at tt. The design went back to the slice of attempt 10 of
+"Driver weights and switch gates" (commit 24d0cad), the decoder's table was set from that slice's
+record, and the drive rows and the raw AM-PM budget stay open. A gate interface for strong make
+edges must cost far less charge than this one: smaller make devices with the dead time kept by the
+split outputs alone, or one gp buffer per cell, are the next attempts, weighed on the extracted
+slice from the start.
+
 ## A line's phase follows its own unit count
 The AM-PM line bench (amp_pm) puts 1, 4, 15, 30, 92 and 236 units on line 0 alone, and each count
 below 236 again beside line 7 carrying the same count, and prints each phase against the 236-unit
@@ -443,7 +458,7 @@ Attempts at the raw curve's budget (6 degrees from 15 to 236 units at ss_hot):
 |---|---|---|---|
 | 1 | slice with weak make edges (GN pull-up 0.8 um hvt, gp pull-down 0.42 um) | 11.78 | amp_pm, commit 4d4fbe4 |
 | 2 | gate stages behind two inverters, make devices 3 and 2 um | 6.06 at 92 units, 15 units not run | scratch copy of pa_full, slice attempt 6 above |
-| 3 | make devices 4 and 3 um (the slice now) | 9.13 | amp_pm, commit 17825d5 |
+| 3 | make devices 4 and 3 um (not kept) | 9.13 | amp_pm, commit 17825d5 |
 
 The budget stays missed, and so does the spread from ss_cold to ff_hot (6.1 degrees at 15 units
 against 5). What is left is set by the switch itself. At ss_hot the hvt PMOS switch is about
@@ -451,9 +466,13 @@ against 5). What is left is set by the switch itself. At ss_hot the hvt PMOS swi
 constant, so from 15 to 236 units the rising edge gains 33 ps and the falling edge 15 ps, 3.7
 degrees of the 6.5-degree own part. The other 2.6 degrees at 15 units follow the units left off, a
 compensated divider whose NMOS and PMOS time constants differ by about 22 ps. Halving the switch's
-resistance would double its gate load, which already dominates VDD_PA power (drain efficiency 36.7 %
-at ss_hot), so the remaining AM-PM is left to the decoder's table.
+resistance would double its gate load, which already dominated VDD_PA power in attempt 3 (drain
+efficiency 36.7 % at ss_hot), so the remaining AM-PM is left to the decoder's table.
 
-The table (tools/amp_pm_table.py on that record) takes the midpoint of the corners at each count.
-It leaves at most 2.4 degrees of a line's own part and 1.25 degrees of the turn per unit left off,
-from 15 to 236 units, at ss_cold.
+That slice was not kept ("Slice gate interface behind an input inverter"), so the decoder's table
+(tools/amp_pm_table.py) is set from the record of the slice with weak make edges, results/amp_pm.csv
+(the runs of commit 4d4fbe4 above). It takes the midpoint of the corners at each count and leaves at
+most 3.1 degrees of a line's own part and 1.75 degrees of the turn per unit left off, at ss_cold and
+at the fast corners. At offset 7 a small count on line b needs more turn than the 5.6 degrees left
+in the sector, so a reaches 0 and the modelled sum stays up to 2.9 units off (signoff/pending,
+amp_pm_table_reach).
