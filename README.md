@@ -14,8 +14,8 @@ lumped model with a Q of 20.
    I pair, Q pair (master-slave, on VDDLO) --> PH[7:0], 24 taps on every line
         ^ park, ordered release                    |
         |                                          v  every cell: 8 taps -> mux8 -> inverter (GPI, VDD_D) --> N slices
-   EN --- enable: header, clamps, release ---------^      every slice on VDD_PA: input and restoring inverters,
-   VDD_D -- 20 ohm -- 1.2 nF -- hvt header -- VDDLO      GN stage and gp buffer, switch + MIM unit -> RF_TOP
+   EN --- enable: header, clamps, release ---------^      every slice on VDD_PA: GN stage and gp buffer,
+   VDD_D -- 20 ohm -- 1.2 nF -- hvt header -- VDDLO      switch + MIM unit -> RF_TOP
                                                           SEL, SEL_N, OFF from octant_decoder (AM-PM table inside)
                                                           RF_TOP -> L (Q 20) -> L-match -> 50 ohm
 ```
@@ -29,7 +29,7 @@ lumped model with a Q of 20.
 | octant_lo_supply | xschem | the latches' supply: 20 ohm poly, 1.2 nF of stacked MIM ahead of a 2000 um hvt header |
 | octant_mux8 | xschem | eight taps, eight transmission gates (gate k passes the tap of line k), off pull-up |
 | octant_drv_wN | xschem | inverter on the multiplexer node in whole driver units with dummies and a GPI pad, sleep clamp, N = 1, 2, 4, 8, 16 |
-| octant_slice | xschem | cap_mim_m3_1 unit, split-gate switch, and its gate interface on VDD_PA: an input inverter from GPI and a restoring inverter, each with split outputs, then the GN stage (lvt break, hvt make) and the gp buffer (standard devices); its VDD_D pin is unused (parameter units) |
+| octant_slice | xschem | cap_mim_m3_1 unit, NMOS gate stage and PMOS gate buffer on VDD_PA from GPI (its VDD_D pin is unused), split-gate switch (parameter units) |
 | octant_enable | xschem | hvt header, four release flip-flops on LO_I, the Q release on LO_Q from the fourth one's master, park, sleep |
 | octant_cell, octant_array, octant_top | spice | 15 cells of 16 units, groups A and B of 1, 2, 4, 8 |
 | octant_core | Magic Tcl, spice (generated) | the drawn core: 270 slices in common centroid inside 91 dummies, and the 23 drivers along one edge |
@@ -39,13 +39,12 @@ The drivers start on the multiplexer node, so no enable gate sits in the LO path
 phase lines are parked, and in sleep every GPI is clamped low, which grounds every bottom plate.
 In the netlists the switch supply VDD_PA is the node VPA (Design failures, "Switch supply lost in the signoff deck").
 
-Each slice makes its own switch gates on VDD_PA. GPI, at VDD_D level, drives only a small input
-inverter (1.22 um of gate a unit), and a restoring inverter follows it, so GPI held low in sleep or in
-an off cell still puts GN high, gp at VDD_PA and the bottom plate at ground. The architecture's plan
-names one inverter there, which would invert that. Both inverters have split outputs joined by a
-minimum pass pair, so each stage's turning-off device moves first, and the GN stage (lvt break
-device) and the gp buffer (standard devices) have skewed thresholds, so the switch breaks before it
-makes (Design failures, "Slice gate interface behind an input inverter").
+The architecture's revised plan puts a small input inverter on VDD_PA in every slice, so that the gate
+stages behind it can have strong make edges. A first form of it (an input and a restoring inverter
+with split outputs, because GPI held low in sleep must still ground the bottom plates) met every
+drive row at every corner but took drain efficiency to 28.35 % at ss_hot on its extracted core, so
+the landed slice is still the one whose gate stages take GPI directly (Design failures, "Slice gate
+interface behind an input inverter").
 
 A line's output arrives later the fewer units it carries (AM-PM), because each switching unit charges
 into a top plate that the others hold. The decoder turns each line by the phase that its own count
