@@ -275,10 +275,12 @@ holds it.
        charges into a top plate that the rest hold still. The groups-only code missed by 17 % of
        its own amplitude at ss_hot and 19 % at ss_cold, so the function row gave no figure there.
      - serious
-     - Stronger make edges from the slice's new gate interface, and a fixed AM-PM table in the
-       decoder (each line turned by its own count's phase, both by one rotation for a + b, angles
-       in 1/64 of a phase step), set once from the line bench's runs at every corner. pa_function
-       now holds every code to 10 % of its own amplitude.
+     - A fixed AM-PM table in the decoder (each line turned by its own count's phase, both by one
+       rotation for a + b, angles in 1/64 of a phase step), set once from the line bench's runs at
+       every corner. pa_function now holds every code to 10 % of its own amplitude. Stronger make
+       edges behind a gate interface in each slice cut the raw curve at ss_hot from 11.78 to 9.13
+       degrees but cost drain efficiency on the extraction (28.35 %), so that slice was not kept
+       (Design failures, "Slice gate interface behind an input inverter").
      - amp_pm (row amp_pm_raw_deg at ss_hot); make amp-pm (results/amp_pm.csv); pa_function at
        every corner (rows function_tt and function); make function-holdout
    * - The first drawing couples the gate tracks (20 to 38 fF between cells) and hides their
@@ -291,9 +293,10 @@ holds it.
    * - GPI at VDD_D drives gate stages on VDD_PA, so the dead time moves with the split and the
        make edges must stay weak.
      - serious
-     - Each slice takes GPI into its own input inverter on VDD_PA. The drivers stay on VDD_D. At
-       ff_split the input inverter's hvt pull-up conducts 0.104 uA a unit while GPI is high,
-       28 uA over the array.
+     - Planned: each slice takes GPI into its own input inverter on VDD_PA, the drivers staying on
+       VDD_D. The form tried (0.104 uA a unit of split-supply leak at ff_split, every drive row met)
+       was not kept for its drain efficiency, so the case stays open with the drive rows and
+       buffer_split_leak in signoff/pending.
      - drive_skew at every corner and at the crossings; pa_full and pa_sleep at ff_split
    * - The crowbar figure left out the GN stage (ff_hot read 1.86 % and met, 2.56 % counted), and
        drive_skew never saw a small component against a held top plate.
@@ -311,12 +314,11 @@ holds it.
    * - Drivers on VDD_PA would leak in sleep through standard-threshold PMOS devices resting off.
      - serious
      - The drivers stay on VDD_D. The rule stands for every stage on VDD_PA that rests low in
-       sleep: the slice's restoring inverter, whose outputs rest low, has a pfet_01v8_hvt pull-up.
+       sleep; in the landed slice no gate stage rests low, and the switch PMOS is pfet_01v8_hvt.
      - pa_sleep at ff_hot (row sleep_ua) and ff_split (row sleep_split_ua)
    * - A level shifter's input floats in sleep once the header opens.
      - serious
-     - No shifter is built. GPI is held low in sleep by each driver's clamp, and the slice's input
-       inverter follows it.
+     - No shifter is built. GPI is held low in sleep by each driver's clamp.
      - pa_sleep with every gate selected at ff_hot and ff_split; pa_wake at every corner
    * - Folding per cell is not exact once the track ladder is added, by up to 8.7 ps.
      - moderate
@@ -338,27 +340,30 @@ holds it.
    * - Strong make edges paid from VDD_D: keeping today's strength behind an interlock adds
        10.15 mW at tt.
      - serious
-     - The input inverter in each slice carries GPI's whole load, 1.22 um of gate a unit instead
-       of 4.04 um. VDD_D power at tt fell from 8.16 to 6.48 mW.
+     - Planned: the input inverter in each slice carries GPI's whole load. The form tried took GPI
+       from 4.04 to 1.22 um of gate a unit and VDD_D power at tt from 8.16 to 6.48 mW, but was not
+       kept (drain efficiency). The landed slice draws 8.16 mW of VDD_D at tt.
      - pa_full at tt (row vdd_d_power_mw)
    * - A cross-coupled interlock gives 30 to 117 ps of dead time against 20 ps.
      - serious
-     - The interlock was dropped. The GN stage has an lvt break device and an hvt make device, the
-       gp buffer standard devices, and the inverters in front of them have split outputs joined by
-       a minimum pass pair, so on every edge each stage's turning-off device moves first.
+     - The interlock was dropped. The form tried instead (GN stage with an lvt break device, gp
+       buffer of standard devices, inverters in front with split outputs) met the skew and lead
+       rows at every corner, and missed the gap at sf, -40 C (47.5 ps) and ff with res and cap high
+       (28.6 ps). It was not kept, so the landed slice's gap misses at ff_split (24.9 ps).
      - drive_skew at every corner (rows drive_skew_ps, drive_lead_ps) and at the crossings
    * - The interlock's feedback devices load both gate nodes and cut drain efficiency at ss_hot
        from 50 to 44.8 %.
      - moderate
-     - The interlock fell. The gate interface as built is larger than that budget assumed: strong
-       make devices (4 um) and a 3/1.5 um restoring inverter bring VDD_PA power at ss_hot to
-       30.1 mW and drain efficiency to 36.7 %, under the 45 % budget and above the 30 % row.
+     - The interlock fell. The gate interface tried instead was larger than that budget assumed:
+       strong make devices (4 um) and a 3/1.5 um restoring inverter brought VDD_PA power at ss_hot
+       to 30.1 mW and drain efficiency to 36.7 % on the schematic and 28.35 % on its extraction,
+       under the 30 % row, so it was not kept.
      - pa_full at every corner (row drain_efficiency_pct)
    * - Which supply each stage sits on was undecided (the GN stage on VDD_PA, the drivers on
        VDD_D).
      - moderate
      - Decided: each cell's tapered driver is the driver and runs on VDD_D, the slice is the
-       switch with its own gate interface on VDD_PA.
+       switch with its own gate stages on VDD_PA (both of them since the tenth driver attempt).
      - pa_full vdd_d_mw at tt; the architecture's Blocks section
    * - Switch resistance turns every line by the off count, not by a line's own count, so a table
        from one-line runs alone would turn each line of a full diagonal wrongly.
