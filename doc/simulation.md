@@ -134,6 +134,13 @@ stage on VDD_D, sf, -40 C also missed the LO path budget (0.623 ps/mV) and the g
 figures as a1b24ec except for the starts from sleep, which took 5.00 to 7.46 ns from the release
 before the Q release was shortened.
 
+drive_skew was run once more at every crossing on the landed slice once its crowbar was counted
+through the GN stage too and the held-plate case was added (`signoff sim` of drive_skew on
+crossings/echelon_octant_crossings.toml, commit 24d0cad). The crowbar meets 2 % at every crossing
+(1.71 % worst, fs, 85 C), the gap is at most 17.8 ps and the lead at least 7.2 ps, and the spread
+misses at ss, -40 C with res and cap low (8.49 ps), sf, -40 C (16.26 ps) and with VDD_D above
+VDD_PA (5.46 ps). The 4 units against a held top plate lag the 16-unit cell by 47 to 120 ps.
+
 A slice with its own input inverter and restoring inverter on VDD_PA was tried and not kept for its
 drain efficiency (Design failures, "Slice gate interface behind an input inverter"). drive_skew was
 run on it at every crossing (`signoff sim` of drive_skew on crossings/echelon_octant_crossings.toml,
