@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from make_cosim import wrap
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "tools/amp_pm_table.py"
 RECORD = "results/amp_pm.csv"
@@ -172,18 +174,6 @@ def residual_table(values, phases, off_steps):
 
 # GENERATED FILES
 
-def wrapped(items, indent, width=100):
-    lines, line = [], indent
-    for item in items:
-        if len(line) + len(item) + 2 > width and line != indent:
-            lines.append(line.rstrip())
-            line = indent
-        line += item + ", "
-    lines.append(line.rstrip())
-    lines[-1] = lines[-1].rstrip(",")
-    return lines
-
-
 def case_function(name, width, index_bits, entries, signed=False):
     kind = f"logic signed [{width - 1}:0]" if signed else f"logic [{width - 1}:0]"
     lines = [f"function automatic {kind} {name}(input logic [{index_bits - 1}:0] index);", "  case (index)"]
@@ -226,15 +216,15 @@ def module_text(phases, off_steps, source):
         f"OFF_RATE = {off_steps}",
         "",
         "OWN_PHASES = (",
-        *wrapped([str(value) for value in phases], "    "),
+        *wrap([f"{value}," for value in phases], "    "),
         ")",
         "",
         "FACTORS = (",
-        *wrapped([str(value) for value in factors()], "    "),
+        *wrap([f"{value}," for value in factors()], "    "),
         ")",
         "",
         "RATIOS = (",
-        *wrapped([str(value) for value in ratios()], "    "),
+        *wrap([f"{value}," for value in ratios()], "    "),
         ")",
         "",
     ])
