@@ -274,6 +274,26 @@ is left after fast edges is the switch's on-resistance into a still top plate, w
 make-side resistance or a phase offset by amplitude in the decoder (a change of the mapping, which
 needs a design review) can remove.
 
+Attempt 5 took the AM-PM out in the decoder. The AM-PM line bench measured each line's phase
+against its own count and the turn per unit left off at every corner ("A line's phase follows its
+own unit count"), and the decoder turns each line by its own count's phase and both by one rotation
+for a + b, from one table at the midpoint of the corners. pa_function now holds every code to 10 %
+of its own amplitude, and its groups-only code is amplitude 20 at phase 20 (a = 6, b = 14 after the
+correction), because amplitude 30 now puts a sixteen of b on a unary cell. `signoff sim` of
+pa_function at each corner on commit 24d0cad (schematic):
+
+| Corner | worst vector error, % of full scale | groups-only code, % of its own amplitude | worst other code, % of its own amplitude |
+|---|---|---|---|
+| tt | 1.05 | 5.46 | 2.48 |
+| ss_cold | 2.23 | 7.21 | 4.24 |
+| ss_hot | 1.80 | 4.88 | 2.59 |
+| ff_hot | 1.25 | 7.69 | 3.53 |
+| ff_split | 1.44 | 7.85 | 3.57 |
+
+The function row is met at every corner, against 17 % and 19 % of its own amplitude for the
+groups-only code at ss_hot and ss_cold before. The fast corners now carry the largest own error,
+because the one table sits between their gentle curve and the slow corners' steep one.
+
 ## Planted driver fault could not be counted
 The first planted circuit fault drops the 4-unit driver's GPI pad, which raised the driver spread at
 tt from 3.71 to 29.1 ps on a patched copy. In the measured CI run of commit 9d4a604 signoff refused
