@@ -33,7 +33,7 @@ LATCHES = (("lo_i", "ph6", "I master"), ("lo_ib", "ph0", "I slave"),
            ("lo_q", "ph7", "Q master"), ("lo_qb", "ph1", "Q slave"))
 # segments of the measured path: LO_I to line 2, line 2 to the multiplexer node, that node to the
 # slices' GPI, and GPI to GN through the slice's gate interface on VDD_PA
-ALIAS_TOLERANCE = 5e-12     # s, the two edges' mean against the rising edges alone
+ALIAS_TOLERANCE = 5e-12     # s, the edge-by-edge mean against the same-sense mean
 SEGMENTS = (("latch", "ph2", "I master to line 2"), ("line", "mux", "tap and transmission gate"),
             ("driver", "gpi", "driver"), ("slice", "gn", "slice gate interface"))
 WEIGHTS = (1, 2, 4, 8, 16)

@@ -126,7 +126,10 @@ inverters, fell from 0.455 to 0.259 ps/mV, but the slice's input inverter sits o
 switches where GPI, which swings to VDD_D, crosses its own threshold, so the gate interface moves
 0.219 ps/mV with VDD_D although none of it runs from VDD_D. lo_path now splits the last segment at
 GPI, and lets a segment past the latches take up to an LO period (the slice takes 564 ps at
-ss_cold), with a check that the segments have not slipped by an edge.
+ss_cold), with a check that the segments have not slipped by an edge. On the landed slice the same split
+reads 0.648 ps/mV in all, the driver's inverter 0.279 and the GN stage behind GPI 0.177 of it
+(`signoff sim` of lo_path at ss_cold on commit d99bbd2), so the 0.455 ps/mV of attempt 4 was
+shared between the inverter on VDD_D and the GN stage's switching point on the GPI swing.
 
 ## Driver weights and switch gates
 The first cut's binary groups lagged the unary cells by 68 ps at ss_hot, and the switch gates
