@@ -499,3 +499,11 @@ most 3.1 degrees of a line's own part and 1.75 degrees of the turn per unit left
 at the fast corners. At offset 7 a small count on line b needs more turn than the 5.6 degrees left
 in the sector, so a reaches 0 and the modelled sum stays up to 2.9 units off (signoff/pending,
 amp_pm_table_reach).
+
+## Bench time-outs on a slower machine
+The clean-clone `.ci/run` of commit d99bbd2 ran on a machine that took about twice as long for the
+same runs as the one that measured 52 minutes for commit 5951dca: pa_phase took 24 to 29 minutes a
+corner against 14.1, core_full 25 to 27 minutes against 15 to 17, and pa_function passed 40 minutes
+of wall time with 27 minutes of processor time, against a 60-minute time-out. signoff counts wall
+time, so the time-outs of pa_function, pa_phase, amp_pm and core_full were raised to 120, 60, 90 and
+60 minutes (commit e0d10a9). They bound a hung run and judge nothing of the design.
