@@ -75,50 +75,49 @@ stages moved onto VDD_PA.
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of commit 5951dca with an empty HOME,
-with the leaf cells netlisted from xschem. Both configurations ran side by side. The whole-circuit
-rows of signoff/echelon_octant.toml are judged on the schematic, and ended SIGNOFF OPEN with every
-failure in signoff/pending. signoff/octant_core.toml judged the drawn core on its extracted layout
-and ended SIGNOFF PASS. The model has no figures yet.
+Every whole-circuit figure below is from the schematic, and each names its run. The circuit is the
+one of the clean-clone CI run of commit 5951dca except for the decoder, which now carries the AM-PM
+table, and the function bench's cosimulation card. Figures of benches whose circuit and deck did
+not change since then are quoted from that run. The drawn core's figures are from its extracted
+layout. The model has no figures yet.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split |
-|---|---|---|---|---|---|---|
-| Output power at full code, dBm | at least 9 | 11.66 | 10.44 | 10.42 | 12.12 | 12.02 |
-| Drain efficiency from VDD_PA, % | at least 30 | 59.23 | 60.52 | 58.96 | 53.92 | 52.54 |
-| VDD_D power at full code, mW | at most 10 | 8.16 | | | | |
-| Worst polar phase error, deg | at most 3 | 0.14 | 0.44 | 0.42 | 0.06 | 0.16 |
-| Same, 8 fixed-seed mismatch samples, deg | at most 3 | 0.73 worst | | | | |
-| Same, 50 fixed-seed samples by `make mismatch` on commit 17dd391 (GN stage on VDD_D), outside CI, deg | at most 3 | 0.81 worst, mean 0.47, sigma 0.16 | | | | |
-| Worst ripple sideband, dBc | at most -32 | -43.57 | -34.87 | -38.65 | -51.11 | -42.61 |
-| Wake to within 1 dB, ns | at most 50 | 9.08 | 9.16 | 9.08 | 9.09 | 9.10 |
-| Sleep current, uA | at most 5 | | | | 0.12 | 0.081 (project row) |
-| Vector error through the decoder, % of full scale | at most 8 | 2.60 | no figure, groups-only code 19 % off (unmet) | no figure, groups-only code 17 % off (unmet) | 2.26 | 2.39 |
-| DE at 22.5 degrees over DE at 0 degrees (stretch) | at least 0.7 | 0.78 | 0.74 | 0.75 | 0.79 | 0.79 |
-| Output power of the drawn core alone, extracted, dBm | at least 9 | 11.55 | 9.96 | 10.14 | 12.17 | 11.96 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split | Run |
+|---|---|---|---|---|---|---|---|
+| Output power at full code, dBm | at least 9 | 11.66 | 10.44 | 10.42 | 12.12 | 12.02 | CI of 5951dca |
+| Drain efficiency from VDD_PA, % | at least 30 | 59.23 | 60.52 | 58.96 | 53.92 | 52.54 | CI of 5951dca |
+| VDD_D power at full code, mW | at most 10 | 8.16 | | | | | CI of 5951dca |
+| Worst polar phase error, deg | at most 3 | 0.14 | 0.44 | 0.42 | 0.06 | 0.16 | CI of d99bbd2 |
+| Same, 8 fixed-seed mismatch samples, deg | at most 3 | 0.73 worst | | | | | CI of 5951dca |
+| Worst ripple sideband, dBc | at most -32 | -43.57 | -34.87 | -38.65 | -51.11 | -42.61 | CI of 5951dca |
+| Wake to within 1 dB, ns | at most 50 | 9.08 | 9.16 | 9.08 | 9.09 | 9.10 | CI of 5951dca |
+| Sleep current, uA | at most 5 | | | | 0.12 | 0.081 (project row) | CI of 5951dca |
+| Vector error through the decoder, % of full scale | at most 8 | 1.05 | 2.23 | 1.80 | 1.25 | 1.44 | signoff sim, 24d0cad |
+| Groups-only code (amplitude 20, phase 20), % of its own amplitude | at most 10 | 5.46 | 7.21 | 4.88 | 7.69 | 7.85 | signoff sim, 24d0cad |
+| Output power of the drawn core alone, extracted, dBm | at least 9 | 11.55 | 9.96 | 10.14 | 12.17 | 11.96 | CI of d99bbd2 |
+| Drain efficiency of the drawn core alone, extracted, % | | 50.58 | 50.23 | 49.63 | 46.86 | 45.54 | CI of d99bbd2 |
 
-The vector errors at tt, ff_hot and ff_split come from `signoff sim` of pa_function on commit
-74dbb09, which has the same circuit and bench as the CI run, because signoff writes no figure of a
-row to its record while one of its corners gives none.
+Project rows:
 
-Project rows of the same run:
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split | Run |
+|---|---|---|---|---|---|---|---|
+| A line's phase from 15 to 236 units, deg | at most 6 at ss_hot | 6.40 | 13.43 | 11.78 (unmet) | 5.55 | 5.42 | make amp-pm runs, 4d4fbe4 |
+| LO path delay modulation under ripple, ps/mV | at most 0.6 | | 0.648 (unmet) | | | | signoff sim, d99bbd2 |
+| Latch delay from its causing LO edge, ps | at most 400 | | 339 | | | | signoff sim, d99bbd2 |
+| Release or stuck latch to the right order of the lines, ns | at most 5 | 2.75 | 4.39 | 3.20 | 2.70 | 2.74 | CI of 5951dca |
+| Delay spread between driver weights, ps | at most 5 | 3.81 | 8.49 (unmet) | 6.24 (unmet) | 3.42 | 6.26 (unmet) | signoff sim, c6ba4af |
+| Make-side gap of the switch gates, ps | at most 20 | 10.3 | 14.8 | 16.2 | 16.5 | 24.9 (unmet) | signoff sim, c6ba4af |
+| Lead of the turning-off gate, ps | at least 0 | 7.9 | 9.6 | 11.5 | 10.2 | 15.5 | signoff sim, c6ba4af |
+| Crowbar charge through the switch and both gate stages, % | at most 2 | 0.65 | 0.015 | 0.35 | 2.56 (unmet) | 5.48 (unmet) | signoff sim, c6ba4af |
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split |
-|---|---|---|---|---|---|---|
-| LO path delay modulation under ripple, ps/mV | at most 0.6 | | 0.648 (unmet) | | | |
-| Latch delay from its causing LO edge, ps | at most 400 | | 339 | | | |
-| Release or stuck latch to the right order of the lines, ns | at most 5 | 2.75 | 4.39 | 3.20 | 2.70 | 2.74 |
-| Delay spread between driver weights, ps | at most 5 | 3.70 | 8.54 (unmet) | 6.27 (unmet) | 3.22 | 6.15 (unmet) |
-| Make-side gap of the switch gates, ps | at most 20 | 10.3 | 14.9 | 16.2 | 16.5 | 24.9 (unmet) |
-| Lead of the turning-off gate, ps | at least 0 | 8.8 | 9.8 | 11.9 | 11.8 | 18.3 |
-| Crowbar charge, % of the switching charge | at most 2 | 0.53 | 0.012 | 0.29 | 1.86 | 3.73 (unmet) |
-
-Both gate stages of each slice sit on VDD_PA, so the NMOS switch gate is charged from the switch
-supply. That took VDD_D power at tt from 9.90 to 8.16 mW and the make-side gap at ff_split from
-59.1 to 24.9 ps, and cost about 4.5 points of drain efficiency (Design failures, "Driver weights and
-switch gates", attempt 10). The groups-only misses at ss_cold and ss_hot come from an AM-PM of the
-switching edge, which slows as fewer units switch together (Design failures, "Groups-only code off
-at ss_hot"). The decoder bench checked 32,768 codes against the Python mapping with no mismatch, and
-no output was unknown after reset.
+The decoder turns each line by its own count's phase and both lines by the units left off, from one
+table, so the function row is met at every corner, where the groups-only code missed by 17 to 19 %
+of its own amplitude before (Design failures, "Groups-only code off at ss_hot"). The raw AM-PM
+stays over its budget, and a slice with strong make edges that cut it to 9.13 degrees at ss_hot was
+not kept because its extracted core fell to 28.35 % drain efficiency (Design failures, "Slice gate
+interface behind an input inverter"). The crowbar now counts the GN stage, which ff_hot missed
+unnoticed before. The decoder bench checked 32,768 codes against the Python mapping with no
+mismatch, and no output was unknown after reset (signoff sim of decoder_bench and decoder_reset on
+13288ff, whose decoder and table are those of d99bbd2).
 
 Six planted faults are [[fault]] entries, each a patch applied to a copy. Four of them are counted
 catches: the switch PMOS drawn as pfet_01v8 instead of pfet_01v8_hvt (sleep_ua), the PMOS gate
@@ -130,21 +129,17 @@ drive_spread_ps fails without it, and the divider slip that wires the Q master w
 tie-break lines stops the divider, so divider_start gives no figure, which signoff does not count as
 a catch. Every unmet row and every part not built yet stands in signoff/pending with its reason.
 
-Wall time of each bench run at tt in that CI run, with both configurations sharing eight cores
-(about thirteen runs at once at the start, and about one minute of netlist set-up included in each):
-pa_function 34.1 min, pa_phase 14.1 min (each of the eight mismatch samples 7.0 to 8.2 min),
-pa_wake 4.6 min, pa_ripple 4.4 min, pa_full 2.8 min, pa_backoff 2.4 min, divider_start 1.2 min and
-drive_skew 6 s; pa_sleep 1.4 min at ff_hot, lo_path 3.7 min at ss_cold, and core_full on the
-extracted core 14.8 to 16.6 min. The whole `.ci/run` took 52 minutes, under the 60 minutes allowed
-with the drawn core in CI; the whole-circuit configuration's spec check alone took 46.7 minutes of
-it. The 45-minute aim was set for the design before the core was drawn, and its CI run (commit
-b9c186b) took 38 minutes. Two earlier clean-clone runs of this session failed on the drawn core's
-configuration: with it at low priority its core_full runs timed out (commit 9dfabf7), and at one
-priority they passed 15 minutes (commit 312464a), so core_full may now take 30 (Design failures,
-"Drawn core's runs timed out at low priority"). The commits after 5951dca change README, doc, the
-layout picture, the project's own rows of signoff/pending and the name of one test only. Every deck runs on ngspice's default settings,
-because no faster setting held every figure within the tolerances (Simulation notes, "Solver
-settings and windows").
+The clean-clone `.ci/run` of commit d99bbd2 with an empty HOME was started at 12:58 on a machine
+that took about twice as long as the one of the 52-minute run of 5951dca: pa_phase took 24 to 29
+minutes a corner (14.1 before) and core_full 25 to 27 minutes (15 to 17 before), beside the other
+runs. The bench time-outs were then raised (Design failures, "Bench time-outs on a slower machine").
+In that run pa_function at tt, ss_cold and ff_split hit the 60-minute time-out of the time (ff_hot
+took 58.5 and ss_hot 59.5 minutes), so its verdict will be SIGNOFF FAIL on the function rows, which
+`signoff sim` of the same tree met at every corner. The run had not ended when this was written,
+63 minutes after its start, with about 300 processor-minutes of runs left, so the submitted tree's
+CI wall time is not measured here. On this machine we expect about 100 minutes, over the 60 allowed
+and the 50-minute aim (ci_time in signoff/pending). The commits after d99bbd2 raise four bench
+time-outs and change README, doc and signoff/pending only.
 
 ## Benches
 
