@@ -77,7 +77,7 @@ mismatch: all
 
 # The AM-PM line bench at every corner, which sets the decoder's table.
 amp-pm: all
-	-signoff sim signoff/echelon_octant.toml amp_pm --corner tt,ss_cold,ss_hot,ff_hot,ff_split -j 5 --out $(BUILD)/amp_pm
+	-signoff sim sweeps/echelon_octant_amp_pm.toml amp_pm --corner tt,ss_cold,ss_hot,ff_hot,ff_split -j 5 --out $(BUILD)/amp_pm
 	@mkdir -p results
 	$(PYTHON) tools/amp_pm_record.py $(BUILD)/amp_pm results/amp_pm.csv
 

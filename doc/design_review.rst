@@ -281,7 +281,7 @@ holds it.
        edges behind a gate interface in each slice cut the raw curve at ss_hot from 11.78 to 9.13
        degrees but cost drain efficiency on the extraction (28.35 %), so that slice was not kept
        (Design failures, "Slice gate interface behind an input inverter").
-     - amp_pm (row amp_pm_raw_deg at ss_hot); make amp-pm (results/amp_pm.csv); pa_function at
+     - amp_pm by make amp-pm (row amp_pm_raw_deg at ss_hot, results/amp_pm.csv); pa_function at
        every corner (rows function_tt and function); make function-holdout
    * - The first drawing couples the gate tracks (20 to 38 fF between cells) and hides their
        resistance, so the driver spread on the extraction reached 34 to 53 ps.

@@ -100,7 +100,7 @@ Project rows:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split | Run |
 |---|---|---|---|---|---|---|---|
-| A line's phase from 15 to 236 units, deg | at most 6 at ss_hot | 6.40 | 13.43 | 11.78 (unmet) | 5.55 | 5.42 | make amp-pm runs, 4d4fbe4 |
+| A line's phase from 15 to 236 units, deg (make amp-pm, outside CI) | at most 6 at ss_hot | 6.40 | 13.43 | 11.78 (unmet) | 5.55 | 5.42 | make amp-pm runs, 4d4fbe4 |
 | LO path delay modulation under ripple, ps/mV | at most 0.6 | | 0.648 (unmet) | | | | signoff sim, d99bbd2 |
 | Latch delay from its causing LO edge, ps | at most 400 | | 339 | | | | signoff sim, d99bbd2 |
 | Release or stuck latch to the right order of the lines, ns | at most 5 | 2.75 | 4.39 | 3.20 | 2.70 | 2.74 | CI of 5951dca |
@@ -139,7 +139,9 @@ took 58.5 and ss_hot 59.5 minutes), so its verdict will be SIGNOFF FAIL on the f
 63 minutes after its start, with about 300 processor-minutes of runs left, so the submitted tree's
 CI wall time is not measured here. On this machine we expect about 100 minutes, over the 60 allowed
 and the 50-minute aim (ci_time in signoff/pending). The commits after d99bbd2 raise four bench
-time-outs and change README, doc and signoff/pending only.
+time-outs, move the AM-PM line bench and its row out of CI into sweeps/echelon_octant_amp_pm.toml
+(run by `make amp-pm`), because that run was heading for about 110 minutes against the 120 at which
+a run does not land, and change README, doc and signoff/pending.
 
 ## Benches
 

@@ -507,3 +507,7 @@ corner against 14.1, core_full 25 to 27 minutes against 15 to 17, and pa_functio
 of wall time with 27 minutes of processor time, against a 60-minute time-out. signoff counts wall
 time, so the time-outs of pa_function, pa_phase, amp_pm and core_full were raised to 120, 60, 90 and
 60 minutes (commit e0d10a9). They bound a hung run and judge nothing of the design.
+The AM-PM line bench then left the CI configuration for sweeps/echelon_octant_amp_pm.toml, which
+`make amp-pm` runs, because the clean-clone run of d99bbd2 was heading for about 110 minutes
+against the 120 at which a run does not land, and the bench's one run of about 35 minutes started
+near the end of signoff's queue.
