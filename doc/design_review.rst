@@ -371,3 +371,20 @@ holds it.
      - The decoder turns both lines by one rotation for a + b. The line bench runs each count alone
        and beside line 7 with the same count, and separates the two parts.
      - amp_pm (figures off_deg_per_unit and own_deg_N); pa_function at every corner
+
+Whole circuit on the extracted core
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - On the extracted core the whole circuit fails the VDD_D power row at tt and the ripple row
+       at ss_cold; the benches simulate schematic cells with estimated gate wiring.
+     - serious
+     - Not built yet.
+     - drawn_array in signoff/pending

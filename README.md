@@ -37,6 +37,8 @@ lumped model with a Q of 20.
 
 The drivers start on the multiplexer node, so no enable gate sits in the LO path. Before the release the
 phase lines are parked, and in sleep every GPI is clamped low, which grounds every bottom plate.
+EN must be low while VDD_D comes up, or be taken low once before the first transmission, because
+only a release from sleep sets the order of the phase lines.
 In the netlists the switch supply VDD_PA is the node VPA (Design failures, "Switch supply lost in the signoff deck").
 
 The architecture's revised plan puts a small input inverter on VDD_PA in every slice, so that the gate
@@ -75,11 +77,13 @@ stages moved onto VDD_PA.
 
 ## Results
 
-Every whole-circuit figure below is from the schematic, and each names its run. The circuit is the
-one of the clean-clone CI run of commit 5951dca except for the decoder, which now carries the AM-PM
-table, and the function bench's cosimulation card. Figures of benches whose circuit and deck did
-not change since then are quoted from that run. The drawn core's figures are from its extracted
-layout. The model has no figures yet.
+Every whole-circuit figure below is from the schematic, and each names its run. With the extracted
+core in place of the schematic array, the whole circuit fails the specification's VDD_D power row at
+tt and its ripple row at ss_cold. Both stay pending. The circuit is the one of the clean-clone CI run
+of commit 5951dca except for the decoder, which now carries the AM-PM table, and the function
+bench's cosimulation card. Figures of benches whose circuit and deck did not change since then are
+quoted from that run. The drawn core's figures are from its extracted layout. The model has no
+figures yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_split | Run |
 |---|---|---|---|---|---|---|---|
