@@ -133,19 +133,10 @@ drive_spread_ps fails without it, and the divider slip that wires the Q master w
 tie-break lines stops the divider, so divider_start gives no figure, which signoff does not count as
 a catch. Every unmet row and every part not built yet stands in signoff/pending with its reason.
 
-The clean-clone `.ci/run` of commit d99bbd2 with an empty HOME was started at 12:58 on a machine
-that took about twice as long as the one of the 52-minute run of 5951dca: pa_phase took 24 to 29
-minutes a corner (14.1 before) and core_full 25 to 27 minutes (15 to 17 before), beside the other
-runs. The bench time-outs were then raised (Design failures, "Bench time-outs on a slower machine").
-In that run pa_function at tt, ss_cold and ff_split hit the 60-minute time-out of the time (ff_hot
-took 58.5 and ss_hot 59.5 minutes), so its verdict will be SIGNOFF FAIL on the function rows, which
-`signoff sim` of the same tree met at every corner. The run had not ended when this was written,
-63 minutes after its start, with about 300 processor-minutes of runs left, so the submitted tree's
-CI wall time is not measured here. On this machine we expect about 100 minutes, over the 60 allowed
-and the 50-minute aim (ci_time in signoff/pending). The commits after d99bbd2 raise four bench
-time-outs, move the AM-PM line bench and its row out of CI into sweeps/echelon_octant_amp_pm.toml
-(run by `make amp-pm`), because that run was heading for about 110 minutes against the 120 at which
-a run does not land, and change README, doc and signoff/pending.
+The clean-clone `.ci/run` of commit eb894be with an empty HOME took 89 minutes of wall time on this
+machine, over the 60 minutes allowed and the 50-minute aim (ci_time in signoff/pending). It ended
+SIGNOFF OPEN for echelon_octant, every failure standing in signoff/pending, and SIGNOFF PASS for
+octant_core. The AM-PM line bench and its row run outside CI, by `make amp-pm`.
 
 ## Benches
 
