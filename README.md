@@ -136,7 +136,7 @@ a catch. Every unmet row and every part not built yet stands in signoff/pending 
 The clean-clone `.ci/run` of commit eb894be with an empty HOME took 89 minutes of wall time on this
 machine, over the 60 minutes allowed and the 50-minute aim (ci_time in signoff/pending). It ended
 SIGNOFF OPEN for echelon_octant, every failure standing in signoff/pending, and SIGNOFF PASS for
-octant_core. The AM-PM line bench and its row run outside CI, by `make amp-pm`.
+octant_core.
 
 ## Benches
 
